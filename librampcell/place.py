@@ -1,0 +1,127 @@
+# ======================================================================
+# place.py   devices into shared-diffusion columns
+# ======================================================================
+
+import dataclasses
+
+from . import template
+
+
+class PlaceError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    """One transistor as placed: its diffusion nets left and right of the gate."""
+
+    device: object
+    left: str
+    right: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Column:
+    x: int
+    nmos: Gate | None
+    pmos: Gate | None
+
+    def gates(self):
+        return [gate for gate in (self.nmos, self.pmos) if gate]
+
+
+@dataclasses.dataclass(frozen=True)
+class Contact:
+    """A column of diffusion contacts in one row, on the net between two gates."""
+
+    row: str
+    x: int
+    net: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Placement:
+    columns: tuple
+    contacts: tuple
+    left: int
+    right: int
+
+
+def _pairs(cell, subcircuit):
+    """(nMOS, pMOS) for each column, in the described order or the netlist's."""
+    devices = {device.name: device for device in subcircuit.devices}
+    if cell.columns:
+        named = [name for column in cell.columns for name in column]
+        if unknown := [name for name in named if name not in devices]:
+            raise PlaceError(f"{cell.name}: columns name {', '.join(unknown)}, which the schematic lacks")
+        if left := [name for name in devices if name not in named]:
+            raise PlaceError(f"{cell.name}: columns leave out {', '.join(left)}")
+        pairs = []
+        for column in cell.columns:
+            kinds = [devices[name].kind for name in column]
+            if len(column) > 2 or len(set(kinds)) != len(kinds):
+                raise PlaceError(f"{cell.name}: a column holds at most one nMOS and one pMOS, not {', '.join(column)}")
+            found = {devices[name].kind: devices[name] for name in column}
+            pairs.append((found.get("nmos"), found.get("pmos")))
+        return pairs
+    nmos = [device for device in subcircuit.devices if device.kind == "nmos"]
+    pmos = [device for device in subcircuit.devices if device.kind == "pmos"]
+    count = max(len(nmos), len(pmos))
+    return [(nmos[n] if n < len(nmos) else None, pmos[n] if n < len(pmos) else None) for n in range(count)]
+
+
+def _oriented(device, left):
+    """The device turned so that its diffusion on net left faces left, or None where neither side is on it."""
+    if device.drain == left:
+        return Gate(device, device.drain, device.source)
+    if device.source == left:
+        return Gate(device, device.source, device.drain)
+    return None
+
+
+def place(cell, subcircuit, kit):
+    """Gate x positions and diffusion contacts, from x = 0 at the left edge of the diffusion."""
+    for device in subcircuit.devices:
+        if device.fingers != 1:
+            raise PlaceError(f"{cell.name}: {device.name} has {device.fingers} fingers; only single fingers are placed")
+        if round(device.length * 1000) < kit.um("Gat_a"):
+            raise PlaceError(f"{cell.name}: {device.name} is shorter than Gat.a")
+    pairs = _pairs(cell, subcircuit)
+    if not pairs:
+        return Placement((), (), 0, 0)
+
+    contact, enclosure, to_gate = kit.um("Cnt_a"), kit.um("Cnt_c"), kit.um("Cnt_f")
+    columns, contacts = [], []
+    x = enclosure + contact // 2
+    for pair in pairs:
+        before = (columns[-1].nmos, columns[-1].pmos) if columns else (None, None)
+        first = next(device for device in pair if device)
+        gates = []
+        for row, device, previous in zip("np", pair, before):
+            if device is None:
+                gates.append(None)
+            elif previous:
+                gate = _oriented(device, previous.right)
+                if gate is None:
+                    raise PlaceError(f"{cell.name}: {device.name} shares no diffusion with {previous.device.name}, "
+                                     "its left neighbour; order the columns in the description")
+                gates.append(gate)
+            else:
+                gates.append(_oriented(device, first.source) or _oriented(device, device.source))
+                contacts.append(Contact(row, x, gates[-1].left))
+
+        length = max(round(gate.device.length * 1000) for gate in gates if gate)
+        x += contact // 2 + to_gate + length // 2
+        columns.append(Column(x, *gates))
+        x += length // 2 + to_gate + contact // 2
+        for row, gate in zip("np", gates):
+            if gate:
+                contacts.append(Contact(row, x, gate.right))
+    return Placement(tuple(columns), tuple(contacts), 0, x + contact // 2 + enclosure)
+
+
+def row_span(row, width):
+    """Bottom and top of a diffusion row for a device of the given width in nm."""
+    if row == "n":
+        return template.NMOS_BOTTOM, template.NMOS_BOTTOM + width
+    return template.PMOS_TOP - width, template.PMOS_TOP

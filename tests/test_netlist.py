@@ -1,0 +1,67 @@
+# ======================================================================
+# test_netlist.py   SPICE subcircuit reader checks
+# ======================================================================
+
+import pathlib
+
+import pytest
+
+from librampcell.netlist import Device, NetlistError, read
+
+CASES = pathlib.Path(__file__).parent / "cases" / "netlist"
+
+
+# ----------------------------------------------------------------------
+# Accepted netlists
+# ----------------------------------------------------------------------
+
+def test_good():
+    cell = read(CASES / "good.spice")
+    assert cell.name == "rc_buf0_1"
+    assert cell.ports == ("A", "Y", "PC", "VDD", "VSS")
+    assert cell.nets() == ["A", "Y", "PC", "VDD", "VSS", "mid"]
+    assert cell.devices == (
+        Device("XMP1", "pmos", "mid", "A",   "PC", "VDD", 1.12, 0.13, 1),
+        Device("XMN1", "nmos", "mid", "A",   "PC", "VSS", 0.74, 0.13, 1),
+        Device("XMP2", "pmos", "Y",   "mid", "PC", "VDD", 2.24, 0.13, 2),
+        Device("xmn2", "nmos", "Y",   "mid", "PC", "VSS", 1.48, 0.13, 2),
+    )
+
+
+def test_port_without_device():
+    cell = read(CASES / "port_no_device.spice")
+    assert cell.ports[-1] == "SPARE"
+    assert "SPARE" in cell.nets()
+    assert len(cell.devices) == 2
+
+
+# ----------------------------------------------------------------------
+# Rejected netlists
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, line, fragment", [
+    ("other_device",      5, "only X instances"),
+    ("hv_model",          4, "model or cell sg13_hv_nmos"),
+    ("cell_instance",     5, "model or cell rc_tginv0_1"),
+    ("multiplier",        3, "multiplier m=2"),
+    ("multiplier_upper",  4, "multiplier m=2"),
+    ("unknown_parameter", 4, "unknown parameter nf"),
+    ("missing_width",     4, "missing w="),
+    ("zero_size",         3, "w=0u must be positive"),
+    ("undeclared_net",    4, "undeclared net Yy"),
+    ("body_not_port",     3, "body net nwell is not a port"),
+    ("garbled_fields",    4, "expected drain, gate, source and body"),
+    ("garbled_number",    3, "cannot read w=1.1.2u"),
+    ("two_subckts",       6, "more than one .subckt"),
+    ("no_subckt",         2, "no .subckt"),
+    ("missing_ends",      2, "has no .ends"),
+    ("duplicate_device",  5, "device XMN already defined at line 4"),
+    ("duplicate_port",    2, "port A is listed twice"),
+    ("device_outside",    5, "device outside the .subckt"),
+])
+def test_rejected(name, line, fragment):
+    path = CASES / f"{name}.spice"
+    with pytest.raises(NetlistError) as error:
+        read(path)
+    assert str(error.value).startswith(f"{path}:{line}: ")
+    assert fragment in str(error.value)
