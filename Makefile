@@ -13,7 +13,7 @@ CELLS       := $(basename $(notdir $(wildcard cells/*.toml)))
 all: views
 
 views:
-	$(LIBRAMPCELL) build
+	@start=$$(date +%s); $(LIBRAMPCELL) build && echo "views took $$(( $$(date +%s) - start )) s"
 
 # One cell only, for faults and quick edits: make cell CELL=rc_tginv0_1
 cell:
@@ -28,10 +28,11 @@ update-views: views
 test: pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q
+	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "pytest took $$(( $$(date +%s) - start )) s"
 
 signoff:
-	signoff run signoff/rampcell.toml
+	@start=$$(date +%s); signoff run signoff/rampcell.toml; status=$$?; \
+	echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

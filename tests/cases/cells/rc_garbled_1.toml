@@ -1,0 +1,10 @@
+# rc_garbled_1.toml   case: a garbled device line
+description = "The base-0 transmission gate without its pMOS, as the fault leaves it."
+
+[pins]
+A   = {direction = "input",  base = 0}
+A_N = {direction = "input",  base = 1}
+PC  = {direction = "input",  role = "clock"}
+Y   = {direction = "output", function = "PC", three_state = "A"}
+VDD = {role = "power"}
+VSS = {role = "ground"}

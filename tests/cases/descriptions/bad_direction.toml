@@ -1,0 +1,4 @@
+# bad_direction.toml   case: a direction that is no LEF direction
+description = "x"
+[pins]
+Y = {direction = "sideways", function = "1"}

@@ -1,0 +1,3 @@
+# garbled_toml.toml   case: text that is no TOML
+description = "x
+[pins

@@ -1,0 +1,3 @@
+# no_description.toml   case: the description is missing
+[pins]
+Y = {direction = "output", function = "1"}

@@ -1,0 +1,6 @@
+# tap_with_signal.toml   case: a tap with a signal pin
+kind = "tap"
+description = "x"
+[pins]
+A = {direction = "input"}
+VDD = {role = "power"}

@@ -1,0 +1,5 @@
+# unknown_key.toml   case: a key the reader does not know
+description = "x"
+colour = "red"
+[pins]
+Y = {direction = "output", function = "1"}

@@ -1,0 +1,5 @@
+# unknown_pin_in_function.toml   case: a function that names no pin
+description = "x"
+[pins]
+A = {direction = "input"}
+Y = {direction = "output", function = "!B"}

@@ -1,0 +1,139 @@
+# ======================================================================
+# test_build.py   librampcell build, views and its failures
+# ======================================================================
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from librampcell import build, kit, template
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "cells"
+
+
+def project(tmp_path, *names):
+    """A scratch project holding the library's cells and the named cases."""
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    for name in names:
+        for suffix in (".spice", ".toml"):
+            shutil.copy(CASES / f"{name}{suffix}", tmp_path / "cells")
+    return tmp_path
+
+
+def run(root, *arguments, **environment):
+    return subprocess.run([sys.executable, "-m", "librampcell", *arguments], cwd=root, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), **environment})
+
+
+# ----------------------------------------------------------------------
+# Views of the library
+# ----------------------------------------------------------------------
+
+def test_views_of_every_cell(tmp_path):
+    made = build.build(project(tmp_path))
+    assert set(made) == {"rc_tap_1", "rc_tginv0_1"}
+    for name, view in made.items():
+        assert view.drawing.width % template.SITE_WIDTH == 0
+        layout = db.Layout()
+        layout.read(str(tmp_path / "build" / "gds" / f"{name}.gds"))
+        assert layout.cell(name).bbox().height() >= template.HEIGHT
+        assert f"MACRO {name}" in view.lef
+        assert f"module {name}" in view.verilog
+    for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
+        text = (tmp_path / "build" / "lib" / f"rampcell_{corner}.lib").read_text()
+        assert "cell (rc_tap_1)" in text and "cell (rc_tginv0_1)" in text
+
+
+def test_clock_rail_and_pins(tmp_path):
+    view = build.build(project(tmp_path))["rc_tginv0_1"]
+    rails = [shape for shape in view.drawing.on("Metal2") if shape.net == "PC"]
+    assert [shape.box for shape in rails] == [(0, template.PC_RAIL_Y - 200, view.drawing.width, template.PC_RAIL_Y + 200)]
+    assert {shape.net for shape in view.drawing.pins()} == {"A", "A_N", "PC", "Y", "VDD", "VSS"}
+    assert "USE CLOCK ;\n    SHAPE ABUTMENT" in view.lef
+
+
+def test_port_with_no_device_is_a_pin_alone(tmp_path):
+    view = build.build(project(tmp_path, "rc_pinonly_1"))["rc_pinonly_1"]
+    alone = [shape for shape in view.drawing.pins() if shape.net == "A"]
+    assert len(alone) == 1 and alone[0].layer == "Metal1"
+    assert not view.drawing.on("pSD")
+
+
+def test_named_cells_only(tmp_path):
+    root = project(tmp_path)
+    build.build(root)
+    tap = root / "build" / "gds" / "rc_tap_1.gds"
+    before = tap.stat().st_mtime_ns
+    build.build(root, ["rc_tginv0_1"])
+    assert tap.stat().st_mtime_ns == before
+
+
+# ----------------------------------------------------------------------
+# Failures stop the build and write nothing
+# ----------------------------------------------------------------------
+
+def written(root):
+    return sorted(path for path in (root / "build").rglob("*") if path.is_file()) if (root / "build").exists() else []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rc_badport_1", "ports A_N are not described"),
+    ("rc_garbled_1", "rc_garbled_1.spice:4"),
+])
+def test_bad_cell_writes_nothing(tmp_path, case, message):
+    root = project(tmp_path, case)
+    result = run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert written(root) == []
+
+
+def test_unknown_kit_writes_nothing(tmp_path):
+    root = project(tmp_path)
+    result = run(root, "build", "--kit", "nokit", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1 and "nokit" in result.stderr
+    assert written(root) == []
+
+
+def test_missing_kit_writes_nothing(tmp_path):
+    root = project(tmp_path)
+    result = run(root, "build", PDK_ROOT=str(tmp_path / "nothing"))
+    assert result.returncode == 1 and "kit folder not found" in result.stderr
+    assert written(root) == []
+
+
+@pytest.mark.parametrize("damage", ["truncate", "garble"])
+def test_damaged_rule_table_writes_nothing(tmp_path, damage):
+    source = pathlib.Path(kit.load().root)
+    files = kit.KITS["ihp-sg13g2"]
+    fake = tmp_path / "pdk" / "ihp-sg13g2"
+    for relative in (files.layers, files.rules):
+        (fake / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / relative, fake / relative)
+    table = fake / files.rules
+    text = table.read_text()
+    table.write_text(text[: len(text) // 2] if damage == "truncate" else text.replace('"Cnt_a": 0.16', '"Cnt_a": "0.16um"'))
+    root = project(tmp_path / "project")
+    result = run(root, "build", PDK_ROOT=str(tmp_path / "pdk"))
+    assert result.returncode == 1 and str(table) in result.stderr
+    assert written(root) == []
+
+
+def test_named_cell_needs_a_whole_build_first(tmp_path):
+    root = project(tmp_path)
+    result = run(root, "build", "rc_tginv0_1", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1 and "build every cell once" in result.stderr
+    assert written(root) == []
+
+
+def test_unknown_cell_name(tmp_path):
+    root = project(tmp_path)
+    result = run(root, "build", "rc_nothing_1", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1 and "cells/rc_nothing_1.toml" in result.stderr
+    assert written(root) == []
