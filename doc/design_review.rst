@@ -1,0 +1,148 @@
+=============
+Design review
+=============
+
+The plan of the library was reviewed before any design work, by working
+concrete failing cases through it. A second review of the plan later added
+three cases. This document keeps the result: each failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. A finding
+whose part is not built yet names the step that will build it, and its row in
+signoff/pending.
+
+1. First review
+===============
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - Energy and leakage drawn through PC and PCB. A Liberty energy counted
+       from every source, PC included, can fall outside the factor of 1.35
+       that ``arcs`` allows if ``arcs`` counts the supplies only.
+     - high
+     - Liberty energy and leakage follow the definition of ``arcs``, learnt
+       from a run of ``--only arcs`` on the first characterised cell.
+       Clock-source energy goes to the chain_energy bench.
+     - Not built yet: the arcs items of rc_tginv0_1 at tt and ss come with
+       the characteriser (pending ``rampcell:arcs:rc_tginv0_1/*``).
+   * - 2.2
+     - One precharge key for every cell names a PC pin that rc_tginv1_1
+       lacks, and lets base-1 inputs rise during evaluation.
+     - high
+     - ``legal`` and ``precharge`` are set for each cell from the base of its
+       inputs.
+     - The logic items of rc_tginv0_1 at tt and ss, which pass with
+       ``legal = "A ^ A_N"`` and ``precharge = "!PC"``. The other clocked
+       cells are pending.
+   * - 2.3
+     - Flip-flop data as a complete-inverse pair: D_N is base-1 and rises
+       while the master evaluates.
+     - high
+     - Flip-flops take logic-inverse pairs, both base-0.
+     - Not built yet: dff_sequence and the logic of rc_dff_1 (pending
+       ``rampcell:spec:sequence_rc_dff_1`` and the rc_dff_1 rows).
+   * - 2.4
+     - A single-rail RESET_B cannot switch on the other side's nMOS network.
+     - high
+     - Reset, set, enable and scan controls are logic-inverse pairs.
+     - Not built yet: the logic of rc_dfr_1, rc_dfs_1 and rc_sdfr_1 (pending).
+   * - 2.5
+     - A fault patch that no build carries into the layout is not caught,
+       and a whole-flow build for each fault overruns CI.
+     - high
+     - Each ``[[fault]]`` rebuilds only its cell (``make cell CELL=...``), and
+       the synthesiser draws a port with no device as a pin alone.
+     - The faults items ``tginv0_pmos_removed`` (caught by logic) and
+       ``pc_rail_on_vdd`` (caught by lvs), the test
+       ``test_port_with_no_device_is_a_pin_alone``, and the time of the
+       faults check in the signoff output that ``.ci/run`` prints.
+   * - 2.6
+     - Liberty files with one name in build/ and another in lib/ leave
+       ``rebuilt`` with no pair.
+     - medium
+     - Both are named ``rampcell_tt_1p20V_25C.lib`` and
+       ``rampcell_ss_1p08V_125C.lib``.
+     - The rebuilt items.
+   * - 2.7
+     - The NP domino at ss and 10 MHz, where floating nodes leak fastest.
+     - medium
+     - The row stays at 10 MHz. A miss is answered by a clamp, never by a
+       change of frequency.
+     - Not built yet: np_domino_sine at tt and ss (pending).
+   * - 2.8
+     - Flip-flop constraint searches of some 38,000 transients overrun the
+       CI budget.
+     - medium
+     - One search for each pair, 3 by 3 tables, neighbouring starts and many
+       transients in one ngspice process.
+     - Not built yet: the characterisation time of rc_sdfr_1 at ss.
+
+2. Second review
+================
+
+Three more cases came from a second reading of the plan. Each was checked by
+the shortest simulation that could show it, except the second, which needs a
+flip-flop. Figures below are from ``signoff run signoff/rampcell.toml`` on
+the extracted rc_tginv0_1 at tt and ss, unless a schematic run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A clock scheme with PCB held high across the PC rise, which a
+       flip-flop probe needed, leaves the transmission gates wrong. The case
+       holds: with A at 1, Y charges through the nMOS and floats at 0.63
+       VDD, and every cycle is wrong (6 of 6 at 10 MHz, 60 of 60 at
+       100 MHz, at tt and ss). On complementary PC and PCB no cycle is wrong.
+     - high
+     - Complementary PC and PCB stay the library's only scheme, and the
+       template keeps its two rails. Another scheme is accepted only when one
+       bench runs a flip-flop, a transmission-gate chain and an NP domino
+       chain on the same clocks at tt and ss.
+     - Rows ``tg_complementary_wrong_10mhz`` and ``_100mhz`` (bench
+       tg_held_pcb, binding), ``tg_held_pcb_wrong_10mhz`` and ``_100mhz``
+       (stretch, a record of the rejected scheme). Still open: row
+       ``clock_scheme`` is pending until the flip-flop study.
+   * - 2
+     - The legal rule ``D ^ D_N`` at all times excludes the return of both
+       members to 0 with PC, which real data makes, so a master that needs D
+       high after PC falls would pass.
+     - high
+     - For rc_dff_1, ``legal`` requires one member high while PC is high and
+       both low while PC is low. Hold is to be measured on the return to 0,
+       and dff_sequence is to be driven from another flip-flop's outputs.
+     - Not built yet: the rule stands in the rc_dff_1 entry of
+       signoff/rampcell.toml. Nothing was simulated, because no flip-flop
+       exists. Pending with the sequence rows.
+   * - 3
+     - An input of rc_tginv0_1 that switches after PC has risen leaves Y at
+       VDD where it should be 0. The case holds: Y stays at 1.01 VDD until
+       PC falls. The least setup of A and A_N before the middle of the PC
+       rise is 0.95 ns for a 2 ns ramp and 9.86 ns for a 20 ns ramp at tt.
+     - high
+     - The setup of every transmission-gate input against its power-clock
+       ramp goes into Liberty and into the Verilog timing checks, so that
+       timing analysis reports a late input.
+     - Not built yet: row ``tg_input_setup`` is pending until the
+       characteriser writes the constraint. Rows ``tg_least_setup_2ns`` and
+       ``tg_least_setup_20ns`` (bench tg_late_input, stretch) record the
+       measured least setup.
+
+The control run of case 1 also showed that a floating 0 on Y sits at 0.37
+VDD at tt and 0.38 VDD at ss after A_N falls during the PC rise. That level is not driven, so the row ``tg_driven_low`` does not
+apply to it, but the tg_trapezoid bench must tell driven levels from floating
+ones.
