@@ -2,9 +2,8 @@
 Design review
 =============
 
-The plan of the library was reviewed before any design work, by working
-concrete failing cases through it. A second review of the plan later added
-three cases. This document keeps the result: each failing case, its severity,
+Before any design work, concrete failing cases were worked through the plan
+of the library. A second reading of the plan later added three cases. This document keeps the result: each failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. A finding
 whose part is not built yet names the step that will build it, and its row in
 signoff/pending.
