@@ -113,7 +113,7 @@ def logic(cell, subcircuit, placement, kit):
     for (net, x), pieces in straps.items():
         low, high = min(piece[0] for piece in pieces), max(piece[1] for piece in pieces)
         pin = pins.get(net)
-        role = pin.role if pin else "signal"
+        role = pin.role if pin else "internal"
         if wired[net] > 1 and role != "clock":
             raise RouteError(f"{cell.name}: net {net} has contacts in {wired[net]} places; joining them needs the channel router")
         if role == "power":
