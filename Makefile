@@ -6,7 +6,6 @@ PYTHON      ?= python3
 # The tree's own package is run, never an installed copy, so that a
 # fault planted in a copy of the project is what gets built.
 LIBRAMPCELL  = PYTHONPATH=$(CURDIR) $(PYTHON) -m librampcell
-CELLS       := $(basename $(notdir $(wildcard cells/*.toml)))
 
 .PHONY: all views cell update-views test pytest signoff clean
 

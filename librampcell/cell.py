@@ -37,9 +37,6 @@ class Cell:
     pins: dict
     columns: tuple = ()
 
-    def inputs(self):
-        return [pin for pin in self.pins.values() if pin.direction == "input"]
-
     def outputs(self):
         return [pin for pin in self.pins.values() if pin.direction == "output"]
 

@@ -26,9 +26,6 @@ class Column:
     nmos: Gate | None
     pmos: Gate | None
 
-    def gates(self):
-        return [gate for gate in (self.nmos, self.pmos) if gate]
-
 
 @dataclasses.dataclass(frozen=True)
 class Contact:
@@ -43,7 +40,6 @@ class Contact:
 class Placement:
     columns: tuple
     contacts: tuple
-    left: int
     right: int
 
 
@@ -88,7 +84,7 @@ def place(cell, subcircuit, kit):
             raise PlaceError(f"{cell.name}: {device.name} is shorter than Gat.a")
     pairs = _pairs(cell, subcircuit)
     if not pairs:
-        return Placement((), (), 0, 0)
+        return Placement((), (), 0)
 
     contact, enclosure, to_gate = kit.um("Cnt_a"), kit.um("Cnt_c"), kit.um("Cnt_f")
     columns, contacts = [], []
@@ -117,7 +113,7 @@ def place(cell, subcircuit, kit):
         for row, gate in zip("np", gates):
             if gate:
                 contacts.append(Contact(row, x, gate.right))
-    return Placement(tuple(columns), tuple(contacts), 0, x + contact // 2 + enclosure)
+    return Placement(tuple(columns), tuple(contacts), x + contact // 2 + enclosure)
 
 
 def row_span(row, width):
