@@ -6,8 +6,7 @@ Before any design work, concrete failing cases were worked through the plan
 of the library. A second reading of the plan later added three cases. This
 document keeps the result: each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
-not built yet names the step that will build it, and its row in
-signoff/pending.
+not built yet says what it waits for and gives its row in signoff/pending.
 
 1. First review
 ===============
