@@ -43,9 +43,28 @@ channel router is not written yet. rc_tginv0_1 and rc_tap_1 need none.
 
 The reader refuses, with the file and line, any device other than sg13_lv_nmos
 and sg13_lv_pmos, an ``m=`` factor (repeat the instance instead), a parameter
-other than w, l, ng, as, ad, ps and pd, a missing or non-positive size, a body
-that is not a port, and a net that is neither a port nor shared by two device
-terminals. The last catches a misspelt net. A port that reaches no device is
+other than w, l, ng, as, ad, ps and pd, a missing or non-positive size, a size
+with no unit (a bare ``w=0.74`` is 0.74 m in SPICE), a body that is not a
+port, and a net that is neither a port nor shared by two device terminals. The
+last catches a misspelt net. Widths and lengths are written in u or n, as in
+the kit's netlists.
+
+Before any geometry, the placer holds every width to its diffusion row, on the
+kit's 5 nm grid. The limits follow from the template and the kit's rules, as
+listed in the following table.
+
+======  =========  =========  ===============================================
+Row     Least      Greatest   Set by
+======  =========  =========  ===============================================
+nMOS    0.30 um    0.88 um    Cnt.a and Cnt.c; Gat.d below the lower gate pad
+pMOS    0.30 um    1.19 um    Cnt.a and Cnt.c; NW.c above the n-well edge
+======  =========  =========  ===============================================
+
+rc_tginv0_1 drawn at both limits of both rows passed ``drc`` and ``lvs``, and
+drawn 10 nm past the greatest widths it failed NW.c and Gat.d. These were
+scratch copies of the project, checked with ``signoff run
+signoff/rampcell.toml --only drc,lvs`` (the second with the width check
+removed from the copy). A port that reaches no device is
 legal and is drawn as a pin alone, which is what the planted fault that removes
 the pMOS of rc_tginv0_1 leaves behind.
 

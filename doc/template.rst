@@ -50,8 +50,8 @@ pMOS row below the PC rail, as listed in the following table.
 Item              Value
 ================  ==============================================
 n-well            y = 2.52 um to the top edge
-nMOS diffusion    lower edge at y = 0.50 um, width from netlist
-pMOS diffusion    upper edge at y = 4.02 um, width from netlist
+nMOS diffusion    lower edge at y = 0.50 um, width 0.30 to 0.88 um
+pMOS diffusion    upper edge at y = 4.02 um, width 0.30 to 1.19 um
 pSD               upper half, up to the pMOS edge plus pSD.i
 Lower gate pad    y = 1.60 um, for gates that rise from an nMOS
 Upper gate pad    y = 2.30 um, for gates that come down from a pMOS

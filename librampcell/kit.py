@@ -12,12 +12,12 @@ import xml.etree.ElementTree as ElementTree
 USED_RULES = (
     "grid",
     "Act_b",
-    "Gat_a", "Gat_b", "Gat_c",
+    "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_f",
     "M1_b", "M1_c1",
     "V1_a", "V1_c", "V1_c1",
-    "NW_c",
-    "pSD_c", "pSD_c1", "pSD_i",
+    "NW_c", "NW_d",
+    "pSD_c", "pSD_c1", "pSD_d", "pSD_i",
 )
 
 USED_LAYERS = (

@@ -9,7 +9,7 @@ import re
 
 MODELS  = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 IGNORED = {"as", "ad", "ps", "pd"}
-SCALE   = {"u": 1.0, "n": 1e-3, "": 1e6}
+SCALE   = {"u": 1.0, "n": 1e-3}
 NUMBER  = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([un]?)", re.IGNORECASE)
 
 
@@ -75,7 +75,11 @@ def _statements(text, fail):
 def _size(name, key, text, line, fail):
     match = NUMBER.fullmatch(text)
     if not match:
-        fail(line, f"{name}: cannot read {key}={text} as a size (units u, n or metres)")
+        fail(line, f"{name}: cannot read {key}={text} as a size in u or n")
+
+    # A bare number is metres in SPICE, so w=0.74 would be a 0.74 m device.
+    if not match[2]:
+        fail(line, f"{name}: {key}={text} has no unit; write it in u or n, as the kit's netlists do")
     value = round(float(match[1]) * SCALE[match[2].lower()], 6)
     if value <= 0:
         fail(line, f"{name}: {key}={text} must be positive")

@@ -75,13 +75,38 @@ def _oriented(device, left):
     return None
 
 
+def _nm(value, name, key, grid):
+    nm = round(value * 1000)
+    if abs(value * 1000 - nm) > 1e-6 or nm % grid:
+        raise PlaceError(f"{name}: {key}={value}u is not on the {grid} nm grid")
+    return nm
+
+
+def check_sizes(cell, subcircuit, kit):
+    """Every device must fit its diffusion row, before any geometry is drawn."""
+    grid = round(kit.rule("grid") * 1000)
+    least, rows = template.least_width(kit), template.rows(kit)
+    for device in subcircuit.devices:
+        name = f"{cell.name}: {device.name}"
+        if device.fingers != 1:
+            raise PlaceError(f"{name} has {device.fingers} fingers; only single fingers are placed")
+        width = _nm(device.width, name, "w", grid)
+        length = _nm(device.length, name, "l", grid)
+        if length < kit.um("Gat_a"):
+            raise PlaceError(f"{name} is shorter than Gat.a")
+        row = device.kind[0]
+        bottom, top = rows[row]
+        if width > top - bottom:
+            raise PlaceError(f"{name} is {width / 1000:g} um wide, more than the {(top - bottom) / 1000:g} um "
+                             f"of the {device.kind} row (y = {bottom / 1000:g} to {top / 1000:g} um)")
+        if width < least:
+            raise PlaceError(f"{name} is {width / 1000:g} um wide, less than the {least / 1000:g} um "
+                             "that holds a diffusion contact")
+
+
 def place(cell, subcircuit, kit):
     """Gate x positions and diffusion contacts, from x = 0 at the left edge of the diffusion."""
-    for device in subcircuit.devices:
-        if device.fingers != 1:
-            raise PlaceError(f"{cell.name}: {device.name} has {device.fingers} fingers; only single fingers are placed")
-        if round(device.length * 1000) < kit.um("Gat_a"):
-            raise PlaceError(f"{cell.name}: {device.name} is shorter than Gat.a")
+    check_sizes(cell, subcircuit, kit)
     pairs = _pairs(cell, subcircuit)
     if not pairs:
         return Placement((), (), 0)

@@ -63,6 +63,28 @@ SUBSTRATE_TIE_Y  = 390
 WELL_TIE_Y       = 4650
 
 
+def rows(kit):
+    """Lowest and highest edge of the nMOS and pMOS diffusion, in nm.
+
+    The nMOS row ends below the lower gate pad, and the pMOS row starts
+    above the upper gate pad, inside the n-well and the pSD that begin at
+    NWELL_BOTTOM.
+    """
+    pad = kit.um("Cnt_a") // 2 + kit.um("Cnt_d")
+    nmos_top = min(LOWER_GATE_Y - pad - kit.um("Gat_d"),
+                   NWELL_BOTTOM - kit.um("NW_d"),
+                   NWELL_BOTTOM - kit.um("pSD_d"))
+    pmos_bottom = max(UPPER_GATE_Y + pad + kit.um("Gat_d"),
+                      NWELL_BOTTOM + kit.um("NW_c"),
+                      NWELL_BOTTOM + kit.um("pSD_i"))
+    return {"n": (NMOS_BOTTOM, nmos_top), "p": (pmos_bottom, PMOS_TOP)}
+
+
+def least_width(kit):
+    """Narrowest diffusion that holds one contact."""
+    return kit.um("Cnt_a") + 2 * kit.um("Cnt_c")
+
+
 def cell_width(extent):
     """The least whole number of sites that holds extent."""
     return -(-extent // SITE_WIDTH) * SITE_WIDTH

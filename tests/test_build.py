@@ -94,6 +94,63 @@ def test_bad_cell_writes_nothing(tmp_path, case, message):
     assert written(root) == []
 
 
+# ----------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------
+
+def resized(root, old, new):
+    """rc_tginv0_1 in the scratch project with one size changed."""
+    spice = root / "cells" / "rc_tginv0_1.spice"
+    text = spice.read_text()
+    assert text.count(old) == 1
+    spice.write_text(text.replace(old, new))
+    return root
+
+
+# The nMOS row ends at Gat.d below the lower gate pad, the pMOS row at
+# NW.c above the well edge, and 0.30 um holds one contact with Cnt.c.
+@pytest.mark.parametrize("old, new", [
+    ("w=0.74u", "w=0.88u"), ("w=1.12u", "w=1.19u"),
+    ("w=0.74u", "w=0.30u"), ("w=1.12u", "w=0.30u"),
+])
+def test_width_inside_row(tmp_path, old, new):
+    made = build.build(resized(project(tmp_path), old, new), ["rc_tap_1", "rc_tginv0_1"])
+    device = "XMN" if old == "w=0.74u" else "XMP"
+    width = next(shape for shape in made["rc_tginv0_1"].drawing.on("Activ")
+                 if (shape.box[1] < template.NWELL_BOTTOM) == (device == "XMN"))
+    assert width.box[3] - width.box[1] == round(float(new[2:-1]) * 1000)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=0.74u", "w=0.885u", "XMN is 0.885 um wide, more than the 0.88 um of the nmos row"),
+    ("w=1.12u", "w=1.195u", "XMP is 1.195 um wide, more than the 1.19 um of the pmos row"),
+    ("w=0.74u", "w=0.295u", "XMN is 0.295 um wide, less than the 0.3 um"),
+    ("w=1.12u", "w=0.295u", "XMP is 0.295 um wide, less than the 0.3 um"),
+    ("w=0.74u", "w=0.742u", "XMN: w=0.742u is not on the 5 nm grid"),
+])
+def test_width_outside_row_writes_nothing(tmp_path, old, new, message):
+    root = resized(project(tmp_path), old, new)
+    result = run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert written(root) == []
+
+
+# A bare 0.74 is 0.74 m, which once kept the build busy without end.
+@pytest.mark.parametrize("old, new, message", [
+    ("w=0.74u", "w=0.74", "XMN: w=0.74 has no unit"),
+    ("l=0.13u ng=1\nXMN", "l=0.13 ng=1\nXMN", "XMP: l=0.13 has no unit"),
+])
+def test_size_without_unit_fails_at_once(tmp_path, old, new, message):
+    root = resized(project(tmp_path), old, new)
+    result = subprocess.run([sys.executable, "-m", "librampcell", "build"], cwd=root, capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), "PDK_ROOT": os.environ["PDK_ROOT"]},
+                            timeout=60)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert written(root) == []
+
+
 def test_unknown_kit_writes_nothing(tmp_path):
     root = project(tmp_path)
     result = run(root, "build", "--kit", "nokit", PDK_ROOT=os.environ["PDK_ROOT"])

@@ -52,6 +52,8 @@ def test_port_without_device():
     ("body_not_port",     3, "body net nwell is not a port"),
     ("garbled_fields",    4, "expected drain, gate, source and body"),
     ("garbled_number",    3, "cannot read w=1.1.2u"),
+    ("no_unit",           6, "XMN: w=0.74 has no unit"),
+    ("no_unit_exponent",  5, "XMP: l=1.3e-7 has no unit"),
     ("two_subckts",       6, "more than one .subckt"),
     ("no_subckt",         2, "no .subckt"),
     ("missing_ends",      2, "has no .ends"),
