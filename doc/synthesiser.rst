@@ -47,7 +47,9 @@ other than w, l, ng, as, ad, ps and pd, a missing or non-positive size, a size
 with no unit (a bare ``w=0.74`` is 0.74 m in SPICE), a body that is not a
 port, and a net that is neither a port nor shared by two device terminals. The
 last catches a misspelt net. Widths and lengths are written in u or n, as in
-the kit's netlists.
+the kit's netlists. Net names are compared without case, as SPICE does, so y
+and Y are one net. A port keeps the spelling of the ``.subckt`` line, which
+the pins carry.
 
 Before any geometry, the placer holds every width to its diffusion row, on the
 kit's 5 nm grid. The limits follow from the template and the kit's rules, as

@@ -157,15 +157,17 @@ def parse(text, source="<text>"):
             if any("=" in field for field in fields):
                 fail(line, ".subckt parameters are not supported")
             name, ports, start = fields[1], tuple(fields[2:]), line
-            repeated = [port for port, count in collections.Counter(ports).items() if count > 1]
-            if repeated:
-                fail(line, f"port {repeated[0]} is listed twice")
+            seen_ports = set()
+            for port in ports:
+                if port.lower() in seen_ports:
+                    fail(line, f"port {port} is listed twice")
+                seen_ports.add(port.lower())
             state = "inside"
 
         elif keyword == ".ends":
             if state != "inside":
                 fail(line, ".ends without .subckt")
-            if fields[1:] not in ([], [name]):
+            if [field.lower() for field in fields[1:]] not in ([], [name.lower()]):
                 fail(line, f"'{' '.join(fields)}' does not match .subckt {name}")
             state = "closed"
 
@@ -197,6 +199,16 @@ def parse(text, source="<text>"):
         fail(last_line, "no .subckt found")
     if state == "inside":
         fail(start, f".subckt {name} has no .ends")
+
+    # SPICE folds case, so y and Y are one net. A port keeps its own
+    # spelling, and an inner net the spelling it is first written with.
+    spelling = {port.lower(): port for port in ports}
+    for device in devices:
+        for net in device.terminals():
+            spelling.setdefault(net.lower(), net)
+    devices = [dataclasses.replace(device, **{terminal: spelling[getattr(device, terminal).lower()]
+                                              for terminal in ("drain", "gate", "source", "body")})
+               for device in devices]
 
     # Device names
     seen = {}

@@ -65,6 +65,14 @@ def test_port_with_no_device_is_a_pin_alone(tmp_path):
     assert not view.drawing.on("pSD")
 
 
+def test_net_in_both_cases_is_one_net(tmp_path):
+    made = build.build(project(tmp_path, "rc_mixedcase_1"))
+    mixed, library = made["rc_mixedcase_1"].drawing, made["rc_tginv0_1"].drawing
+    assert mixed.shapes == library.shapes
+    assert mixed.labels == library.labels
+    assert made["rc_mixedcase_1"].lef.replace("rc_mixedcase_1", "rc_tginv0_1") == made["rc_tginv0_1"].lef
+
+
 def test_named_cells_only(tmp_path):
     root = project(tmp_path)
     build.build(root)

@@ -28,6 +28,17 @@ def test_good():
     )
 
 
+def test_case_is_folded():
+    cell = read(CASES / "mixed_case.spice")
+    assert cell.nets() == ["A", "Y", "PC", "VDD", "VSS", "Mid"]
+    assert [device.terminals() for device in cell.devices] == [
+        ("Mid", "A",   "PC", "VDD"),
+        ("Mid", "A",   "PC", "VSS"),
+        ("Y",   "Mid", "PC", "VDD"),
+        ("Y",   "Mid", "PC", "VSS"),
+    ]
+
+
 def test_port_without_device():
     cell = read(CASES / "port_no_device.spice")
     assert cell.ports[-1] == "SPARE"
@@ -59,6 +70,7 @@ def test_port_without_device():
     ("missing_ends",      2, "has no .ends"),
     ("duplicate_device",  5, "device XMN already defined at line 4"),
     ("duplicate_port",    2, "port A is listed twice"),
+    ("duplicate_port_case", 4, "port a is listed twice"),
     ("device_outside",    5, "device outside the .subckt"),
 ])
 def test_rejected(name, line, fragment):

@@ -1,0 +1,13 @@
+# ======================================================================
+# rc_mixedcase_1.toml   transmission gate with nets in both cases
+# ======================================================================
+
+description = "rc_tginv0_1 with its nets written in lower and upper case."
+
+[pins]
+A   = {direction = "input",  base = 0}
+A_N = {direction = "input",  base = 1}
+PC  = {direction = "input",  role = "clock"}
+Y   = {direction = "output", base = 0, function = "PC", three_state = "A"}
+VDD = {role = "power"}
+VSS = {role = "ground"}
