@@ -62,6 +62,15 @@ Gate contacts lie in a pin column at the left of the diffusion, which is one
 Metal1 spacing clear of the first diffusion strap. Their Metal1 pads are the
 input pins and run down to the lower pin limit or up to the upper one.
 
+Before any cell is drawn, the build holds every value of these tables against
+the kit's rules: the rows must each hold one contacted device, the two gate
+pads and their Metal1 pins must keep their spacing, the pins must stay between
+the rail bands, the Via1 landings must clear the supply rails, and the ties
+must sit on their side of the n-well edge. A value that leaves no legal
+position stops the build with the value named. The router also refuses a
+diffusion contact that is not enclosed by Cnt.c or that lies closer than
+Cnt.f to a gate.
+
 3. Taps
 =======
 

@@ -8,7 +8,8 @@ import pathlib
 from . import cell as cells
 from . import gds, kit as kits, lef, liberty, netlist, place, route, template, verilog
 
-ERRORS = (kits.KitError, netlist.NetlistError, cells.CellError, place.PlaceError, route.RouteError)
+ERRORS = (kits.KitError, template.TemplateError, netlist.NetlistError, cells.CellError, place.PlaceError,
+          route.RouteError)
 
 
 class BuildError(Exception):
@@ -61,6 +62,7 @@ def build(root=".", names=None, out="build", kit_name="ihp-sg13g2"):
     root, out = pathlib.Path(root), pathlib.Path(root) / out
     try:
         kit = kits.load(kit_name)
+        template.check(kit)
         every = described(root)
         names = list(names or every)
         if unknown := [name for name in names if name not in every]:

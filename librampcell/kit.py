@@ -16,7 +16,7 @@ USED_RULES = (
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_f",
     "M1_b", "M1_c1",
     "V1_a", "V1_c", "V1_c1",
-    "NW_c", "NW_d",
+    "NW_c", "NW_d", "NW_e", "NW_f",
     "pSD_c", "pSD_c1", "pSD_d", "pSD_i",
 )
 

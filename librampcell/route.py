@@ -82,7 +82,7 @@ def logic(cell, subcircuit, placement, kit):
     frame(drawing, cell, rules)
 
     # Diffusion, gates and diffusion contacts
-    spans = collections.defaultdict(list)
+    diffusion, channels = collections.defaultdict(list), collections.defaultdict(list)
     for column in placement.columns:
         x = column.x + shift
         for row, gate in (("n", column.nmos), ("p", column.pmos)):
@@ -91,8 +91,8 @@ def logic(cell, subcircuit, placement, kit):
             bottom, top = place.row_span(row, _width(gate))
             reach = _length(gate) // 2 + to_gate + contact + rules["Cnt_c"]
             drawing.add("Activ", x - reach, bottom, x + reach, top)
-            for side in (-1, 1):
-                spans[row, x + side * (reach - rules["Cnt_c"] - contact // 2)].append((bottom, top))
+            diffusion[row].append((x - reach, bottom, x + reach, top))
+            channels[row].append((x - _length(gate) // 2, x + _length(gate) // 2))
     if pmos:
         top = template.PMOS_TOP + max(rules["pSD_c"], rules["pSD_i"])
         drawing.add("pSD", 0, template.NWELL_BOTTOM, width, top)
@@ -100,8 +100,14 @@ def logic(cell, subcircuit, placement, kit):
     straps = collections.defaultdict(list)
     for found in placement.contacts:
         x = found.x + shift
-        bottom = max(low for low, _ in spans[found.row, x])
-        top = min(high for _, high in spans[found.row, x])
+        left, right = x - contact // 2 - rules["Cnt_c"], x + contact // 2 + rules["Cnt_c"]
+        under = [box for box in diffusion[found.row] if box[0] <= left and right <= box[2]]
+        where = f"{cell.name}: the {found.row} contact of net {found.net} at x = {x} nm"
+        if not under:
+            raise RouteError(f"{where} is not enclosed by any diffusion by Cnt.c")
+        if any(x - contact // 2 - to_gate < high and low < x + contact // 2 + to_gate for low, high in channels[found.row]):
+            raise RouteError(f"{where} lies closer than Cnt.f to a gate")
+        bottom, top = max(box[1] for box in under), min(box[3] for box in under)
         centres = _cuts(bottom + rules["Cnt_c"], top - rules["Cnt_c"], contact, rules["Cnt_b"])
         for y in centres:
             drawing.add("Cont", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)

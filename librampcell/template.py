@@ -63,26 +63,102 @@ SUBSTRATE_TIE_Y  = 390
 WELL_TIE_Y       = 4650
 
 
-def rows(kit):
+class TemplateError(Exception):
+    pass
+
+
+def values():
+    """A copy of the template's numbers by name, lengths in nm."""
+    return {name: value for name, value in globals().items() if name.isupper() and type(value) is int}
+
+
+def rows(kit, lengths=None):
     """Lowest and highest edge of the nMOS and pMOS diffusion, in nm.
 
     The nMOS row ends below the lower gate pad, and the pMOS row starts
     above the upper gate pad, inside the n-well and the pSD that begin at
     NWELL_BOTTOM.
     """
+    value = lengths or values()
     pad = kit.um("Cnt_a") // 2 + kit.um("Cnt_d")
-    nmos_top = min(LOWER_GATE_Y - pad - kit.um("Gat_d"),
-                   NWELL_BOTTOM - kit.um("NW_d"),
-                   NWELL_BOTTOM - kit.um("pSD_d"))
-    pmos_bottom = max(UPPER_GATE_Y + pad + kit.um("Gat_d"),
-                      NWELL_BOTTOM + kit.um("NW_c"),
-                      NWELL_BOTTOM + kit.um("pSD_i"))
-    return {"n": (NMOS_BOTTOM, nmos_top), "p": (pmos_bottom, PMOS_TOP)}
+    nmos_top = min(value["LOWER_GATE_Y"] - pad - kit.um("Gat_d"),
+                   value["NWELL_BOTTOM"] - kit.um("NW_d"),
+                   value["NWELL_BOTTOM"] - kit.um("pSD_d"))
+    pmos_bottom = max(value["UPPER_GATE_Y"] + pad + kit.um("Gat_d"),
+                      value["NWELL_BOTTOM"] + kit.um("NW_c"),
+                      value["NWELL_BOTTOM"] + kit.um("pSD_i"))
+    return {"n": (value["NMOS_BOTTOM"], nmos_top), "p": (pmos_bottom, value["PMOS_TOP"])}
 
 
 def least_width(kit):
     """Narrowest diffusion that holds one contact."""
     return kit.um("Cnt_a") + 2 * kit.um("Cnt_c")
+
+
+def check(kit, lengths=None):
+    """Every template value must leave a legal place for what it positions."""
+    value = lengths or values()
+
+    def require(condition, names, reason):
+        if not condition:
+            given = ", ".join(f"{name} = {value[name]}{'' if name == 'TRACKS' else ' nm'}" for name in names)
+            raise TemplateError(f"template value {given} leaves no legal position: {reason}")
+
+    # Grid and site
+    grid = round(kit.rule("grid") * 1000)
+    for name, length in value.items():
+        require(name == "TRACKS" or length % grid == 0, [name], f"off the {grid} nm grid")
+    require(value["HEIGHT"] == value["TRACKS"] * value["TRACK_PITCH"], ["HEIGHT", "TRACKS", "TRACK_PITCH"],
+            "the height must be a whole number of tracks")
+    require(value["SITE_WIDTH"] > 0, ["SITE_WIDTH"], "a site needs a width")
+
+    # Rails
+    height, half_rail = value["HEIGHT"], value["CLOCK_RAIL_WIDTH"] // 2
+    supply_edge = value["SUPPLY_RAIL_WIDTH"] // 2 + kit.um("M1_b")
+    via_end = kit.um("V1_a") // 2 + kit.um("V1_c1")
+    require(value["PCB_RAIL_Y"] - via_end >= supply_edge, ["PCB_RAIL_Y", "SUPPLY_RAIL_WIDTH"],
+            "the Metal1 landing of a Via1 drop to PCB must clear the VSS rail by M1.b")
+    require(value["PC_RAIL_Y"] + via_end <= height - supply_edge, ["PC_RAIL_Y", "SUPPLY_RAIL_WIDTH"],
+            "the Metal1 landing of a Via1 drop to PC must clear the VDD rail by M1.b")
+
+    # Device rows
+    least, row = least_width(kit), rows(kit, value)
+    require(value["NMOS_BOTTOM"] >= kit.um("Act_b") // 2, ["NMOS_BOTTOM"],
+            "the nMOS diffusion must clear the flipped row's by Act.b")
+    require(value["PMOS_TOP"] <= height - kit.um("Act_b") // 2, ["PMOS_TOP", "HEIGHT"],
+            "the pMOS diffusion must clear the flipped row's by Act.b")
+    require(row["n"][1] - row["n"][0] >= least, ["NMOS_BOTTOM", "LOWER_GATE_Y", "NWELL_BOTTOM"],
+            f"the nMOS row must hold the {least} nm of one diffusion contact")
+    require(row["p"][1] - row["p"][0] >= least, ["PMOS_TOP", "UPPER_GATE_Y", "NWELL_BOTTOM"],
+            f"the pMOS row must hold the {least} nm of one diffusion contact")
+
+    # Gate pads and pins
+    pad = kit.um("Cnt_a") // 2 + kit.um("Cnt_d")
+    pin_end = kit.um("Cnt_a") // 2 + kit.um("M1_c1")
+    gap = value["UPPER_GATE_Y"] - value["LOWER_GATE_Y"]
+    require(gap >= 2 * pad + kit.um("Gat_b"), ["LOWER_GATE_Y", "UPPER_GATE_Y"],
+            "the two GatPoly pads of the pin column must be Gat.b apart")
+    require(gap >= 2 * pin_end + kit.um("M1_b"), ["LOWER_GATE_Y", "UPPER_GATE_Y"],
+            "the two Metal1 pads of the pin column must be M1.b apart")
+    require(value["PIN_BOTTOM"] <= value["LOWER_GATE_Y"] - pin_end, ["PIN_BOTTOM", "LOWER_GATE_Y"],
+            "a lower pin must reach below its gate contact")
+    require(value["PIN_TOP"] >= value["UPPER_GATE_Y"] + pin_end, ["PIN_TOP", "UPPER_GATE_Y"],
+            "an upper pin must reach above its gate contact")
+    require(value["PIN_BOTTOM"] >= value["PCB_RAIL_Y"] + half_rail, ["PIN_BOTTOM", "PCB_RAIL_Y"],
+            "signal pins must stay above the PCB rail band")
+    require(value["PIN_TOP"] <= value["PC_RAIL_Y"] - half_rail, ["PIN_TOP", "PC_RAIL_Y"],
+            "signal pins must stay below the PC rail band")
+
+    # Tap ties
+    tie = kit.um("Cnt_a") // 2 + kit.um("Cnt_c")
+    require(value["SUBSTRATE_TIE_Y"] - tie >= kit.um("Act_b") // 2, ["SUBSTRATE_TIE_Y"],
+            "the substrate tie must clear the flipped row's by Act.b")
+    require(value["SUBSTRATE_TIE_Y"] + tie <= value["NWELL_BOTTOM"] - kit.um("NW_f"), ["SUBSTRATE_TIE_Y", "NWELL_BOTTOM"],
+            "the substrate tie must stay NW.f below the n-well")
+    require(value["WELL_TIE_Y"] - tie >= value["NWELL_BOTTOM"] + kit.um("NW_e"), ["WELL_TIE_Y", "NWELL_BOTTOM"],
+            "the n-well tie must lie NW.e inside the n-well")
+    require(value["WELL_TIE_Y"] + tie <= height - kit.um("Act_b") // 2, ["WELL_TIE_Y", "HEIGHT"],
+            "the n-well tie must clear the flipped row's by Act.b")
 
 
 def cell_width(extent):
