@@ -85,58 +85,75 @@ written.
 ============
 
 The requirements name PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2 as the
-base of the synthesiser. The packages were installed in a virtual environment
-and tried on this template. The scripts and their report are in
+base of the synthesiser. The packages (PDKMaster 0.12.1, c4m-flexcell 0.4.7,
+c4m-pdk-ihpsg13g2 0.1.3) were installed in a virtual environment outside the
+project and tried on this template. The scripts and their report are in
 studies/pdkmaster/, and each finding below names the script that showed it.
+Abutment, LVS and routing of the package's cells were not tried.
 
-The packages installed without trouble (PDKMaster 0.12.1, c4m-flexcell 0.4.7,
-c4m-pdk-ihpsg13g2 0.1.3). Cells at the package's own height of 5.31 um passed
-the kit's DRC deck (trial_default_inv.py). They do not serve this library for
-the reasons in the following table.
+4.1 Decisive reasons
+--------------------
+
+Three needs of the library are outside what the packages do, as listed in the
+following table. Each one would mean rewriting the cell classes, so geometry
+rests on ``klayout.db``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 45 20
+   :widths: 30 50 20
 
-   * - Need of the template
+   * - Need of the library
      - What the packages do
      - Shown by
-   * - Cells 5.04 um high
-     - All 49 cells of the default set at 5.04 um drew 164 DRC violations in
-       5 cells. At 4.62 um 34 violations, and 4 cells were not made at all.
-       At 6.30 um 6 violations. Every height other than the package's own
-       failed.
-     - trial_heights.py
-   * - Metal2 PC and PCB rails across the cell
-     - The canvas has no argument for them, and an extra one is a TypeError.
-       Metal2 is its horizontal routing layer.
-     - trial_rails_netlist.py
-   * - Supply nets VDD and VSS on rails centred on the cell edges
+   * - Supply pins VDD and VSS, and bodies on them
      - Every cell creates nets vdd and vss and ties the bodies to them. A
-       renamed net is not found again. The rails are drawn inward from the
-       edge.
-     - trial_rails_netlist.py
-   * - Device widths from the schematic
-     - Widths are "min" or "max" of one library-wide value for each device
-       type.
+       net renamed to VDD is still found only as vdd.
      - trial_rails_netlist.py
    * - A SPICE netlist as input
-     - The packages export netlists but read none.
+     - The packages write netlists but read none, so each cell would be
+       written again in the package's cell classes.
      - trial_rails_netlist.py
-   * - rc_tginv0_1 written in the package's cell classes
-     - The cell was made at 1.44 um by 5.04 um, with its A pin outside the
-       boundary and 17 DRC violations. The rails had to be added afterwards
-       through the deprecated layouter, without pin text.
+   * - Device widths from the schematic
+     - A width is "min" or "max" of one library-wide value for each device
+       type, and a number such as "1.12" is refused with a ValueError.
      - trial_rails_netlist.py
-   * - Rule values equal to the kit's
-     - 120 of 125 labelled values agree. TV1.c is 0.01 um in the package and
-       0.10 um in the kit, and Gat.a4 is 0.45 um against 0.40 um.
-     - trial_rule_values.py
-   * - A stable interface
-     - The installed sources call the layout API "not finalized" and the
-       circuit layouter "deprecated", and c4m-flexcell builds every cell
-       through it.
-     - trial_stability.py
 
-Geometry therefore rests on ``klayout.db``. Abutment, LVS and routing of the
-package's cells were not tried.
+4.2 Findings that could be worked round
+---------------------------------------
+
+The other findings of the trial would not have ruled the packages out on
+their own. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Finding
+     - What the trial showed
+     - Shown by
+   * - Cell height
+     - At the package's own 5.31 um both cells tried were DRC clean. At
+       5.04 um, 44 of the 49 default cells were DRC clean, and the 164
+       violations lay in 5 cells (dff_x1, dffnr_x1, xor2_x0, nexor2_x0 and
+       the fill cell).
+     - trial_default_inv.py, trial_heights.py
+   * - Metal2 PC and PCB rails
+     - The canvas takes no argument for them, but rails and their Via1 drops
+       were added after generation with add_wire. The two Metal2 rails then
+       carried no pin text.
+     - trial_rails_netlist.py
+   * - Rule values
+     - 120 of 125 labelled values equal the kit's. The two that differ, the
+       Metal5 enclosure of TopVia1 (TV1.c) and the length of the 3.3 V pMOS
+       (Gat.a4), belong to layers and devices that no cell of this library
+       uses.
+     - trial_rule_values.py
+   * - rc_tginv0_1 in the package's cell classes
+     - Made at 1.44 um by 5.04 um, with its A pin outside the boundary and
+       17 DRC violations (M1.b, Cnt.f, Cnt.b, Cnt.g1, Cnt.g2, LU.a).
+     - trial_rails_netlist.py
+   * - A stable interface
+     - The installed sources call the layout interface unfinished and the
+       circuit layouter deprecated, and c4m-flexcell builds every cell
+       through that layouter.
+     - trial_stability.py

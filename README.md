@@ -20,6 +20,12 @@ the named cells only (default: all), and writes nothing if any of them fails.
 `make update-views` copies the built LEF, Verilog and Liberty over the committed
 copies in lef/, verilog/ and lib/.
 
+There is one Liberty file for each corner, rampcell_tt_1p20V_25C.lib and
+rampcell_ss_1p08V_125C.lib. Each holds the cells' area, supply pins, pin
+directions, output functions and three-state conditions. They hold no delay,
+slew, capacitance, energy or leakage tables until the characteriser exists,
+and those checks stand in signoff/pending.
+
 ## 2. Tools
 
 The following tools must be on the machine.
@@ -39,12 +45,14 @@ listed, with its reason, in signoff/pending, which CI prints.
 
 The requirements name PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2 as the
 base of the synthesiser. These packages were installed and tried on this
-library's template, and they do not serve it: the flexcell template has no
-Metal2 power-clock rails, takes no netlist and fixes the supply nets. Geometry
-therefore rests on `klayout.db`. The synthesiser report gives each reason with
-the run that showed it.
+library's template. Their cells read no netlist, create their own vdd and vss
+nets, and size each device type at one library-wide minimum or maximum, so
+geometry rests on `klayout.db`. The synthesiser report gives each reason with
+the run that showed it, apart from the findings that could be worked round.
 
 ## 4. Layout
+
+The project's folders are listed in the following table.
 
 | folder | contents |
 |---|---|
