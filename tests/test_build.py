@@ -92,7 +92,7 @@ def written(root):
 
 @pytest.mark.parametrize("case, message", [
     ("rc_badport_1", "ports A_N are not described"),
-    ("rc_garbled_1", "rc_garbled_1.spice:4"),
+    ("rc_garbled_1", "rc_garbled_1.spice:6"),
 ])
 def test_bad_cell_writes_nothing(tmp_path, case, message):
     root = project(tmp_path, case)

@@ -1,4 +1,6 @@
-# rc_badport_1.toml   case: the description lacks port A_N
+# ======================================================================
+# rc_badport_1.toml   the description lacks port A_N
+# ======================================================================
 description = "A description whose pins leave out a port of the schematic."
 
 [pins]

@@ -1,4 +1,6 @@
-* rc_garbled_1.spice   case: a garbled device line
+* ======================================================================
+* rc_garbled_1.spice   a garbled device line
+* ======================================================================
 .subckt rc_garbled_1 A A_N PC Y VDD VSS
 XMP Y A   PC VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMN Y A_N PC sg13_lv_nmos w=0.74u

@@ -1,5 +1,7 @@
-# rc_garbled_1.toml   case: a garbled device line
-description = "The base-0 transmission gate without its pMOS, as the fault leaves it."
+# ======================================================================
+# rc_garbled_1.toml   a garbled device line
+# ======================================================================
+description = "The base-0 transmission gate whose nMOS line lacks its body net and its length."
 
 [pins]
 A   = {direction = "input",  base = 0}

@@ -1,4 +1,6 @@
-# rc_pinonly_1.toml   case: port A reaches no device
+# ======================================================================
+# rc_pinonly_1.toml   port A reaches no device
+# ======================================================================
 description = "The base-0 transmission gate without its pMOS, as the fault leaves it."
 
 [pins]

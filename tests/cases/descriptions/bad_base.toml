@@ -1,4 +1,6 @@
-# bad_base.toml   case: a clocked signal of base 2
+# ======================================================================
+# bad_base.toml   a clocked signal of base 2
+# ======================================================================
 description = "x"
 [pins]
 A = {direction = "input", base = 2}

@@ -1,4 +1,6 @@
-# bad_direction.toml   case: a direction that is no LEF direction
+# ======================================================================
+# bad_direction.toml   a direction that is no LEF direction
+# ======================================================================
 description = "x"
 [pins]
 Y = {direction = "sideways", function = "1"}

@@ -1,4 +1,6 @@
-# garbled_function.toml   case: a function that is no expression
+# ======================================================================
+# garbled_function.toml   a function that is no expression
+# ======================================================================
 description = "x"
 [pins]
 A = {direction = "input"}

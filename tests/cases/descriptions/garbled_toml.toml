@@ -1,3 +1,5 @@
-# garbled_toml.toml   case: text that is no TOML
+# ======================================================================
+# garbled_toml.toml   text that is no TOML
+# ======================================================================
 description = "x
 [pins

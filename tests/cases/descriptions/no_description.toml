@@ -1,3 +1,5 @@
-# no_description.toml   case: the description is missing
+# ======================================================================
+# no_description.toml   the description is missing
+# ======================================================================
 [pins]
 Y = {direction = "output", function = "1"}

@@ -1,4 +1,6 @@
-# output_without_function.toml   case: an output with no function
+# ======================================================================
+# output_without_function.toml   an output with no function
+# ======================================================================
 description = "x"
 [pins]
 A = {direction = "input"}

@@ -1,4 +1,6 @@
-# tap_with_signal.toml   case: a tap with a signal pin
+# ======================================================================
+# tap_with_signal.toml   a tap with a signal pin
+# ======================================================================
 kind = "tap"
 description = "x"
 [pins]

@@ -1,4 +1,6 @@
-# unknown_key.toml   case: a key the reader does not know
+# ======================================================================
+# unknown_key.toml   a key the reader does not know
+# ======================================================================
 description = "x"
 colour = "red"
 [pins]

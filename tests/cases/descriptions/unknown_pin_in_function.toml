@@ -1,4 +1,6 @@
-# unknown_pin_in_function.toml   case: a function that names no pin
+# ======================================================================
+# unknown_pin_in_function.toml   a function that names no pin
+# ======================================================================
 description = "x"
 [pins]
 A = {direction = "input"}

@@ -1,4 +1,6 @@
+* ======================================================================
 * device_outside.spice   device after .ends
+* ======================================================================
 .subckt rc_tginv0_1 A A_N PC Y VDD VSS
 XMP Y A   PC VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends rc_tginv0_1

@@ -1,4 +1,6 @@
+* ======================================================================
 * good.spice   buffer in the kit's form, with SPICE variants
+* ======================================================================
 .SUBCKT rc_buf0_1 A Y PC VDD VSS
 XMP1 mid A PC VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMN1 mid A PC VSS SG13_LV_NMOS W=740n L=130n

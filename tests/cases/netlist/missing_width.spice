@@ -1,4 +1,6 @@
+* ======================================================================
 * missing_width.spice   device without w
+* ======================================================================
 .subckt rc_tginv0_1 A A_N PC Y VDD VSS
 XMP Y A   PC VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMN Y A_N PC VSS sg13_lv_nmos l=0.13u ng=1

@@ -1,3 +1,5 @@
+* ======================================================================
 * no_subckt.spice   devices with no subcircuit
+* ======================================================================
 XMP Y A   PC VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMN Y A_N PC VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
