@@ -141,7 +141,15 @@ the extracted rc_tginv0_1 at tt and ss, unless a schematic run is named.
        ``tg_least_setup_20ns`` (bench tg_late_input, stretch) record the
        measured least setup.
 
-The control run of case 1 also showed that a floating 0 on Y sits at 0.37
-VDD at tt and 0.38 VDD at ss after A_N falls during the PC rise. That level is not driven, so the row ``tg_driven_low`` does not
-apply to it, but the tg_trapezoid bench must tell driven levels from floating
-ones.
+The control run of case 1 also showed that a 0 on Y floats above VSS after A_N
+falls during the PC rise. On complementary PC and PCB the highest floating 0 is
+0.381 VDD at 10 MHz and 0.342 VDD at 100 MHz at tt, and 0.375 VDD and 0.324
+VDD at ss. These are rows ``tg_floating_low_10mhz`` and
+``tg_floating_low_100mhz`` of bench tg_held_pcb (stretch) in ``signoff run
+signoff/rampcell.toml``. The same bench drives a 1 on a second rc_tginv0_1,
+whose lowest level on the flat top of PC is 0.995 VDD or more at both corners
+and frequencies (rows ``tg_single_high_10mhz`` and ``_100mhz``), and it counts
+a cycle wrong when either output leaves its half of the swing, so an output
+stuck at 0 is wrong in every cycle. The floating 0 is not driven, so the row
+``tg_driven_low`` does not apply to it, but the tg_trapezoid bench must tell
+driven levels from floating ones.
