@@ -121,11 +121,12 @@ def check(kit, lengths=None):
     require(value["PC_RAIL_Y"] + via_end <= height - supply_edge, ["PC_RAIL_Y", "SUPPLY_RAIL_WIDTH"],
             "the Metal1 landing of a Via1 drop to PC must clear the VDD rail by M1.b")
 
-    # Device rows
+    # Device rows, mirrored in the flipped row beyond each edge
     least, row = least_width(kit), rows(kit, value)
-    require(value["NMOS_BOTTOM"] >= kit.um("Act_b") // 2, ["NMOS_BOTTOM"],
+    mirror = -(-kit.um("Act_b") // 2)
+    require(value["NMOS_BOTTOM"] >= mirror, ["NMOS_BOTTOM"],
             "the nMOS diffusion must clear the flipped row's by Act.b")
-    require(value["PMOS_TOP"] <= height - kit.um("Act_b") // 2, ["PMOS_TOP", "HEIGHT"],
+    require(value["PMOS_TOP"] <= height - mirror, ["PMOS_TOP", "HEIGHT"],
             "the pMOS diffusion must clear the flipped row's by Act.b")
     require(row["n"][1] - row["n"][0] >= least, ["NMOS_BOTTOM", "LOWER_GATE_Y", "NWELL_BOTTOM"],
             f"the nMOS row must hold the {least} nm of one diffusion contact")
@@ -151,13 +152,13 @@ def check(kit, lengths=None):
 
     # Tap ties
     tie = kit.um("Cnt_a") // 2 + kit.um("Cnt_c")
-    require(value["SUBSTRATE_TIE_Y"] - tie >= kit.um("Act_b") // 2, ["SUBSTRATE_TIE_Y"],
+    require(value["SUBSTRATE_TIE_Y"] - tie >= mirror, ["SUBSTRATE_TIE_Y"],
             "the substrate tie must clear the flipped row's by Act.b")
     require(value["SUBSTRATE_TIE_Y"] + tie <= value["NWELL_BOTTOM"] - kit.um("NW_f"), ["SUBSTRATE_TIE_Y", "NWELL_BOTTOM"],
             "the substrate tie must stay NW.f below the n-well")
     require(value["WELL_TIE_Y"] - tie >= value["NWELL_BOTTOM"] + kit.um("NW_e"), ["WELL_TIE_Y", "NWELL_BOTTOM"],
             "the n-well tie must lie NW.e inside the n-well")
-    require(value["WELL_TIE_Y"] + tie <= height - kit.um("Act_b") // 2, ["WELL_TIE_Y", "HEIGHT"],
+    require(value["WELL_TIE_Y"] + tie <= height - mirror, ["WELL_TIE_Y", "HEIGHT"],
             "the n-well tie must clear the flipped row's by Act.b")
 
 

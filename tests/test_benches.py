@@ -65,20 +65,16 @@ def simulate(tmp_path, deck, stub, expected, parameters=None, benches=BENCHES, s
 # Helper
 # ----------------------------------------------------------------------
 
-def test_missing_deck(tmp_path):
-    benches = tmp_path / "benches"
-    shutil.copytree(BENCHES, benches)
-    (benches / "tg_held_pcb.sp").unlink()
-    with pytest.raises(FileNotFoundError, match="tg_held_pcb.sp"):
-        simulate(tmp_path, "tg_held_pcb.sp", "stub_level.spice", HELD_FIGURES, LEVEL, benches=benches)
-
-
-def test_missing_stub(tmp_path):
-    stubs = tmp_path / "stubs"
-    shutil.copytree(STUBS, stubs)
-    (stubs / "stub_level.spice").unlink()
-    with pytest.raises(FileNotFoundError, match="stub_level.spice"):
-        simulate(tmp_path, "tg_held_pcb.sp", "stub_level.spice", HELD_FIGURES, LEVEL, stubs=stubs)
+@pytest.mark.parametrize("folder, source, name", [
+    ("benches", BENCHES, "tg_held_pcb.sp"),
+    ("stubs",   STUBS,   "stub_level.spice"),
+])
+def test_missing_file(tmp_path, folder, source, name):
+    copy = tmp_path / folder
+    shutil.copytree(source, copy)
+    (copy / name).unlink()
+    with pytest.raises(FileNotFoundError, match=name):
+        simulate(tmp_path, "tg_held_pcb.sp", "stub_level.spice", HELD_FIGURES, LEVEL, **{folder: copy})
 
 
 def test_missing_figure(tmp_path):
