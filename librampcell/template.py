@@ -72,6 +72,11 @@ def values():
     return {name: value for name, value in globals().items() if name.isupper() and type(value) is int}
 
 
+def gate_pad(kit):
+    """Half height of a GatPoly pad around one gate contact."""
+    return kit.um("Cnt_a") // 2 + kit.um("Cnt_d")
+
+
 def rows(kit, lengths=None):
     """Lowest and highest edge of the nMOS and pMOS diffusion, in nm.
 
@@ -80,7 +85,7 @@ def rows(kit, lengths=None):
     NWELL_BOTTOM.
     """
     value = lengths or values()
-    pad = kit.um("Cnt_a") // 2 + kit.um("Cnt_d")
+    pad = gate_pad(kit)
     nmos_top = min(value["LOWER_GATE_Y"] - pad - kit.um("Gat_d"),
                    value["NWELL_BOTTOM"] - kit.um("NW_d"),
                    value["NWELL_BOTTOM"] - kit.um("pSD_d"))
@@ -134,7 +139,7 @@ def check(kit, lengths=None):
             f"the pMOS row must hold the {least} nm of one diffusion contact")
 
     # Gate pads and pins
-    pad = kit.um("Cnt_a") // 2 + kit.um("Cnt_d")
+    pad = gate_pad(kit)
     pin_end = kit.um("Cnt_a") // 2 + kit.um("M1_c1")
     gap = value["UPPER_GATE_Y"] - value["LOWER_GATE_Y"]
     require(gap >= 2 * pad + kit.um("Gat_b"), ["LOWER_GATE_Y", "UPPER_GATE_Y"],

@@ -28,7 +28,7 @@ def project(tmp_path, *names):
 
 def run(root, *arguments, **environment):
     return subprocess.run([sys.executable, "-m", "librampcell", *arguments], cwd=root, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), **environment})
+                          env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), **environment}, timeout=60)
 
 
 # ----------------------------------------------------------------------
@@ -151,9 +151,7 @@ def test_width_outside_row_writes_nothing(tmp_path, old, new, message):
 ])
 def test_size_without_unit_fails_at_once(tmp_path, old, new, message):
     root = resized(project(tmp_path), old, new)
-    result = subprocess.run([sys.executable, "-m", "librampcell", "build"], cwd=root, capture_output=True, text=True,
-                            env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT), "PDK_ROOT": os.environ["PDK_ROOT"]},
-                            timeout=60)
+    result = run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"])
     assert result.returncode == 1
     assert message in result.stderr
     assert written(root) == []
