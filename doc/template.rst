@@ -44,7 +44,9 @@ pin and the one ground pin of the abstract.
 
 The n-well fills the upper half of the cell and runs past both sides by NW.c,
 so it is continuous along a row. The nMOS row sits above the VSS rail and the
-pMOS row below the PC rail, as listed in the following table.
+pMOS row below the PC rail, as listed in the following table. The width
+limits come from the kit's rules, and the Synthesiser report, section 2, gives
+the rules and the DRC run that showed them.
 
 ================  ==============================================
 Item              Value
