@@ -3,23 +3,37 @@
 # ======================================================================
 
 PYTHON      ?= python3
+JOBS        ?= 4
+CELLS        = $(basename $(notdir $(wildcard cells/*.toml)))
 # The tree's own package is run, never an installed copy, so that a
 # fault planted in a copy of the project is what gets built.
 LIBRAMPCELL  = PYTHONPATH=$(CURDIR) $(PYTHON) -m librampcell
 
-.PHONY: all views cell update-views test pytest signoff clean
+.PHONY: all views extract characterise models cell update-views test pytest signoff clean
 
-all: views
+all: views extract characterise models
 
 views:
 	@start=$$(date +%s); $(LIBRAMPCELL) build && echo "views took $$(( $$(date +%s) - start )) s"
 
-# One cell only, for faults and quick edits: make cell CELL=rc_tginv0_1
+extract: views
+	signoff extract signoff/rampcell.toml $(CELLS) -j $(JOBS) --out build/extract --to build/extracted
+
+characterise: extract
+	@start=$$(date +%s); $(LIBRAMPCELL) characterise -j $(JOBS) && \
+	echo "characterisation took $$(( $$(date +%s) - start )) s"
+
+models: characterise
+	$(LIBRAMPCELL) models
+
+# One cell only, for faults and quick edits: make cell CELL=rc_tginv0_1.
+# Its Verilog and Liberty take the characterisation already in build/.
 cell:
 	$(LIBRAMPCELL) build $(CELL)
+	$(LIBRAMPCELL) models
 
 # Copy the built LEF, Verilog and Liberty over the committed ones
-update-views: views
+update-views: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	cp build/lib/*.lib lib/

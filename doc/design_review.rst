@@ -30,8 +30,10 @@ The findings of the first review are listed in the following table.
      - Liberty energy and leakage follow the definition of ``arcs``, learnt
        from a run of ``--only arcs`` on the first characterised cell.
        Clock-source energy goes to the chain_energy bench.
-     - Not built yet: the arcs items of rc_tginv0_1 at tt and ss come with
-       the characteriser (pending ``rampcell:arcs:rc_tginv0_1/*``).
+     - The arcs items of rc_tginv0_1 at tt and ss. The first
+       characterisation showed that ``arcs`` counts energy from VDD and VSS
+       only and leakage from every source (characterisation report,
+       section 3). The energy and leakage items pass at both corners.
    * - 2.2
      - One precharge key for every cell names a PC pin that rc_tginv1_1
        lacks, and lets base-1 inputs rise during evaluation.
@@ -69,7 +71,8 @@ The findings of the first review are listed in the following table.
      - medium
      - Both are named ``rampcell_tt_1p20V_25C.lib`` and
        ``rampcell_ss_1p08V_125C.lib``.
-     - The rebuilt items.
+     - The rebuilt items, which compare both characterised Liberty files
+       with the committed ones.
    * - 2.7
      - The NP domino at ss and 10 MHz, where floating nodes leak fastest.
      - medium

@@ -3,13 +3,16 @@
 # ======================================================================
 
 import dataclasses
+import json
 import pathlib
 
 from . import cell as cells
+from . import characterise as characterisation
 from . import gds, kit as kits, lef, liberty, netlist, place, route, template, verilog
+from .characterise import events
 
 ERRORS = (kits.KitError, template.TemplateError, netlist.NetlistError, cells.CellError, place.PlaceError,
-          route.RouteError)
+          route.RouteError, characterisation.CharacteriseError, events.EventError)
 
 
 class BuildError(Exception):
@@ -53,12 +56,8 @@ def views(root, name, kit):
     return Views(cell, subcircuit, drawing, lef.write(cell, subcircuit, drawing, kit), verilog.write(cell, subcircuit))
 
 
-def fragment_path(out, name, corner):
-    return pathlib.Path(out) / "lib" / "cells" / f"{name}.{corner.name}.lib"
-
-
 def build(root=".", names=None, out="build", kit_name="ihp-sg13g2"):
-    """Make every view of the named cells (default: all described), or nothing if any fails."""
+    """Make the layout and LEF of the named cells (default: all described), or nothing if any fails."""
     root, out = pathlib.Path(root), pathlib.Path(root) / out
     try:
         kit = kits.load(kit_name)
@@ -69,25 +68,80 @@ def build(root=".", names=None, out="build", kit_name="ihp-sg13g2"):
             raise BuildError(f"no description cells/{unknown[0]}.toml")
         made = {name: views(root, name, kit) for name in names}
         layouts = {name: gds.layout(view.drawing, kit) for name, view in made.items()}
-        for corner in liberty.CORNERS:
-            kept = [fragment_path(out, name, corner) for name in every if name not in made]
-            if missing := [path for path in kept if not path.exists()]:
-                raise BuildError(f"{missing[0]} is missing: build every cell once before building a few")
     except (*ERRORS, BuildError) as error:
         raise BuildError(str(error)) from None
 
     # Files are written only once every cell has been made
-    for folder in ("gds", "lef", "verilog", "lib/cells"):
+    for folder in ("gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "lef" / "rampsite.lef").write_text(lef.site())
     for name, view in made.items():
         gds.save(layouts[name], out / "gds" / f"{name}.gds")
         (out / "lef" / f"{name}.lef").write_text(view.lef)
-        (out / "verilog" / f"{name}.v").write_text(view.verilog)
-        for corner in liberty.CORNERS:
-            fragment_path(out, name, corner).write_text(liberty.cell_group(view.cell, view.subcircuit, view.area_um2))
-    for corner in liberty.CORNERS:
-        parts = [fragment_path(out, name, corner) for name in every]
-        text = liberty.header(corner) + "".join(path.read_text() for path in parts) + "}\n"
-        (out / "lib" / f"{corner.library}.lib").write_text(text)
     return made
+
+
+def timing(root, out, view, corner):
+    """A cell's characterisation at a corner, None for a cell with no output."""
+    if not view.cell.outputs():
+        return None
+    path = characterisation.result_path(pathlib.Path(root) / out, view.cell.name, corner)
+    if not path.exists():
+        raise BuildError(f"{path} is missing: characterise {view.cell.name} first (make characterise)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BuildError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or data.get("version") != characterisation.VERSION \
+            or data.get("cell") != view.cell.name or data.get("corner") != corner.name:
+        raise BuildError(f"{path} is not a characterisation of {view.cell.name} at {corner.name} by this characteriser")
+    return data
+
+
+def models(root=".", out="build", kit_name="ihp-sg13g2"):
+    """Write the Verilog of every cell and the Liberty of every corner from the characterisations."""
+    root = pathlib.Path(root)
+    try:
+        kit = kits.load(kit_name)
+        template.check(kit)
+        made = {name: views(root, name, kit) for name in described(root)}
+        found = {(name, corner.name): timing(root, out, view, corner)
+                 for name, view in made.items() for corner in liberty.CORNERS}
+    except (*ERRORS, BuildError) as error:
+        raise BuildError(str(error)) from None
+
+    typical = liberty.CORNERS[0]
+    for folder in ("verilog", "lib"):
+        (root / out / folder).mkdir(parents=True, exist_ok=True)
+    for name, view in made.items():
+        text = verilog.write(view.cell, view.subcircuit, found[name, typical.name])
+        (root / out / "verilog" / f"{name}.v").write_text(text)
+    for corner in liberty.CORNERS:
+        groups = [liberty.cell_group(view.cell, view.subcircuit, view.area_um2, found[name, corner.name])
+                  for name, view in made.items()]
+        text = liberty.header(corner, characterisation.decks.SLEWS_NS, characterisation.decks.LOADS_PF)
+        (root / out / "lib" / f"{corner.library}.lib").write_text(text + "".join(groups) + "}\n")
+    return made
+
+
+def characterise(root=".", names=None, out="build", kit_name="ihp-sg13g2", workers=1, corners=None):
+    """Characterise the named cells (default: every logic cell) at each corner, one after another."""
+    root = pathlib.Path(root)
+    try:
+        kit = kits.load(kit_name)
+        every = described(root)
+        names = list(names or every)
+        if unknown := [name for name in names if name not in every]:
+            raise BuildError(f"no description cells/{unknown[0]}.toml")
+        known = [corner.name for corner in liberty.CORNERS]
+        if unknown := [name for name in corners or () if name not in known]:
+            raise BuildError(f"no corner {unknown[0]} (corners: {', '.join(known)})")
+        chosen = [corner for corner in liberty.CORNERS if not corners or corner.name in corners]
+        for name in names:
+            cell = cells.read(root / "cells" / f"{name}.toml")
+            if cell.kind != "logic":
+                continue
+            for corner in chosen:
+                yield name, corner.name, characterisation.characterise(root, out, cell, corner, kit, workers)
+    except (*ERRORS, BuildError) as error:
+        raise BuildError(str(error)) from None

@@ -44,10 +44,8 @@ def test_views_of_every_cell(tmp_path):
         layout.read(str(tmp_path / "build" / "gds" / f"{name}.gds"))
         assert layout.cell(name).bbox().height() >= template.HEIGHT
         assert f"MACRO {name}" in view.lef
-        assert f"module {name}" in view.verilog
-    for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
-        text = (tmp_path / "build" / "lib" / f"rampcell_{corner}.lib").read_text()
-        assert "cell (rc_tap_1)" in text and "cell (rc_tginv0_1)" in text
+        assert (tmp_path / "build" / "lef" / f"{name}.lef").read_text() == view.lef
+    assert sorted(folder.name for folder in (tmp_path / "build").iterdir()) == ["gds", "lef"]
 
 
 def test_clock_rail_and_pins(tmp_path):
@@ -188,11 +186,12 @@ def test_damaged_rule_table_writes_nothing(tmp_path, damage):
     assert written(root) == []
 
 
-def test_named_cell_needs_a_whole_build_first(tmp_path):
+def test_models_need_a_characterisation(tmp_path):
     root = project(tmp_path)
-    result = run(root, "build", "rc_tginv0_1", PDK_ROOT=os.environ["PDK_ROOT"])
-    assert result.returncode == 1 and "build every cell once" in result.stderr
-    assert written(root) == []
+    assert run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"]).returncode == 0
+    result = run(root, "models", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1 and "rc_tginv0_1.tt.json is missing" in result.stderr
+    assert not (root / "build" / "lib").exists() and not (root / "build" / "verilog").exists()
 
 
 def test_unknown_cell_name(tmp_path):

@@ -8,4 +8,9 @@ module rc_tginv0_1 (A, A_N, PC, Y);
   input PC;
   output Y;
   assign Y = (A) ? 1'bz : (PC);
+  specify
+    (A => Y) = (0.102, 0.102, 0.092, 0.102, 0.134, 0.102);
+    (A_N => Y) = (0.102, 0.102, 0.092, 0.102, 0.134, 0.102);
+    (PC => Y) = (0.050, 0.052);
+  endspecify
 endmodule

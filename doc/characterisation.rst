@@ -1,0 +1,169 @@
+================
+Characterisation
+================
+
+The Liberty files of the library are written from the project's own ngspice
+runs on the netlist that ``signoff extract`` writes for each cell
+(build/extracted/NAME.spice). ``make`` extracts every drawn cell, runs
+``librampcell characterise`` on every cell with an output, and then writes the
+Verilog and Liberty with ``librampcell models``. The figures of a cell at a
+corner are kept in build/characterise/NAME.CORNER.json, from which both views
+are written.
+
+1. Corners and stimulus
+=======================
+
+The corners are listed in the following table. Each run includes only the
+section of the kit's cornerMOSlv.lib that its corner names, because every cell
+uses sg13_lv devices alone.
+
+======  ==============  ========  ===========  ===============================
+Corner  Model section   VDD       Temperature  Liberty file
+======  ==============  ========  ===========  ===============================
+tt      mos_tt          1.20 V    25 C         rampcell_tt_1p20V_25C.lib
+ss      mos_ss          1.08 V    125 C        rampcell_ss_1p08V_125C.lib
+======  ==============  ========  ===========  ===============================
+
+Every input edge is a straight ramp, and its slew is the time from 20% to 80%
+of the swing, so the whole ramp lasts the slew divided by 0.6. Delays are
+taken between the 50% crossings of the input and the output. The table index
+is given below. The slews reach 12.5 ns because a power-clock ramps for a
+fifth of its period, which is 20 ns at 10 MHz.
+
+==================  ===================================
+Index               Values
+==================  ===================================
+Input slew          0.02, 0.1, 0.5, 2.5, 12.5 ns
+Output load         1, 2, 5, 10, 20 fF
+==================  ===================================
+
+The arcs of a cell follow from its description. A pin P with a pin P_N is a
+pair that switches together in opposite directions, and while a clock pin is
+high a base-0 input may only rise and a base-1 input only fall. Every allowed
+switch of one input or pair that changes an output is run at every slew and
+load, and each table entry is the slowest side state that the arc allows.
+Every run is one ngspice process with one thread in its own folder, with
+``seed=1``, Gear integration, ``reltol=1e-4`` and a greatest time step of one
+hundredth of the ramp, kept between 0.2 ps and 5 ps. ``-j`` sets how many
+runs go at once.
+
+2. Figures
+==========
+
+The figures are defined in the following table.
+
+==========================  ====================================================
+Figure                      Definition
+==========================  ====================================================
+Delay                       input 50% to output 50%, worst side state
+Slew                        output 20% to 80%
+Disable delay               input 50% until the current through the driver
+                            into the output, held at 0.1 VDD (from 0) or
+                            0.9 VDD (from 1) by a source, falls below 1% of
+                            its value before the edge
+Disable slew                80% to 20% time of that current
+Energy                      energy from VDD over the run, less VDD's leakage
+                            (the mean of the first and last point) over the
+                            run, less C·VDD² where VDD charges a rising load
+Leakage                     power from every source (VDD, VSS and each input)
+                            in each static state, from an operating point
+Pin capacitance             charge through the pin's source over one edge,
+                            divided by VDD, the greatest over every allowed
+                            state and edge at 0.1 ns with no output load
+Output capacitance          the same for a three-state output driven by a
+                            source while its driver is off
+==========================  ====================================================
+
+The Verilog path delays are the Liberty entries at 0.5 ns and 5 fF of the tt
+corner. A three-state path lists its six delays in the order 0-1, 1-0, 0-z,
+z-1, 1-z, z-0, and an edge with no table takes the nearest one of its arc.
+
+3. What the arcs check counts
+=============================
+
+Energy and leakage drawn through a power-clock had no settled definition
+before the first cell was characterised (design review, finding 2.1). A first
+characterisation of rc_tginv0_1 was therefore run through ``signoff run
+signoff/rampcell.toml --only arcs -v`` before the tables were finished. Its
+items show the following.
+
+* Energy is counted from VDD and VSS only. The item
+  ``rc_tginv0_1/tt/energy/Y`` reports that "the supplies give 0.0009273 fJ
+  beyond leakage, while PC charges the load" for a rise and a fall of Y at
+  20 ps and 1 fF. The charge that PC delivers through the transmission gate
+  is in no Liberty figure, and the chain_energy bench is to report it.
+* Leakage is counted from every source. The item
+  ``rc_tginv0_1/tt/leakage/!A&A_N&!PC`` reports "all sources in ngspice give
+  23.78 pW", which is the characteriser's figure for that state, input
+  drivers and PC included.
+* The capacitance of PC is taken with the check's own 1 fF load on Y, from
+  2.46 fF (A high) to 5.21 fF (A low). The characteriser gives 4.21 fF with
+  no load, within the factor of 1.35 that the check allows.
+* Three-state disable arcs are not simulated ("entry types that are not
+  simulated: three_state_disable"), nor is the energy of A and A_N, because
+  the pair cannot switch alone. These figures are compared with second
+  calculations in tests/test_characterise.py instead.
+
+The Liberty energy of rc_tginv0_1 is therefore close to zero. It is the charge
+of the well and substrate junctions, which VDD gives back on the other edge,
+so a rise plus a fall sums to less than 0.001 fJ at both corners.
+
+4. rc_tginv0_1
+==============
+
+The figures of rc_tginv0_1 at 0.1 ns and 5 fF are listed in the following
+table, from ``make`` (``librampcell characterise -j 4``) with the layout of
+this release. The kit's sg13g2_inv_1 is given for comparison, interpolated
+from the kit's Liberty at the same slew and load.
+
+=====================================  ===========  ===========
+Figure                                 tt           ss
+=====================================  ===========  ===========
+PC to Y delay, rise / fall             34.2 / 34.8  49.7 / 49.8
+A to Y enable delay (z to 0)           51.7 ps      67.4 ps
+A to Y disable delay, 0-z / 1-z        19.9 / 38.0  17.4 / 61.4
+Leakage, mean of four states           11.3 pW      112.5 pW
+Leakage, range of the states           1.3 to 23.8  1.5 to 247
+sg13g2_inv_1 delay, rise / fall        56.1 / 54.3  77.3 / 74.9
+sg13g2_inv_1 leakage                   63.0 pW      306.5 pW
+=====================================  ===========  ===========
+
+Delays are in ps and leakage in pW where no unit is given. The characterisation
+of the cell takes 68 ngspice runs and 6 to 8 s a corner on four workers.
+
+5. Second calculations
+======================
+
+Figures that the arcs check does not simulate again are compared with a second
+calculation by tests/test_characterise.py, at tt on the extracted
+rc_tginv0_1. The results are listed in the following table.
+
+===============================  ==============  ==============================  =====
+Figure                           Characteriser   Second calculation              Bound
+===============================  ==============  ==============================  =====
+Y capacitance, driver off        1.852 fF        1.840 fF, AC at 0.6 V, 1 MHz    25%
+Disable delay, PC low, 12.5 ns   2.2414 ns       2.2394 ns from a DC sweep of    10%
+                                                 A_N (1% current at 0.471 V)
+Enable energy, 20 ps, 1 fF       0.7857 fJ       0.7856 fJ, a ramp of Y alone    30%
+                                                 plus the A pair alone
+Enable delay, ss, 2.5 ns, 2 fF   20.598 ps       20.611 ps with a fifth of the   0.5 ps
+                                                 time step
+===============================  ==============  ==============================  =====
+
+The enable energy is not only the charge of Y's junctions. When A falls, VDD
+also delivers the charge of the A wiring and of the pMOS gate over the well
+(0.236 fJ of the 0.786 fJ), so the second calculation adds a run of the pair
+alone with Y held at 0.
+
+6. Open items
+=============
+
+The arcs item ``rc_tginv0_1/ss/delay/A_N-Y~pos/fall`` fails and stands in
+signoff/pending with a reason that starts with "tool:". At 2.5 ns and 2 fF the
+check lets ngspice take steps of up to 517 ps on the 4.2 ns ramp and gets
+18.51 ps. The check's own deck, run again with a 5 ps step, gives 20.59 ps,
+and the table holds 20.6 ps. A test in tests/test_characterise.py holds the
+characteriser's figure at that point to 0.5 ps when its step is cut by five.
+
+The setup of A and A_N against the rise of PC is not characterised yet, so the
+specification row ``tg_input_setup`` stays pending.

@@ -1,0 +1,154 @@
+# ======================================================================
+# characterise   tables of a cell from ngspice on its extracted netlist
+# ======================================================================
+
+import pathlib
+import time
+
+from . import decks, events, measure, run
+from .run import CharacteriseError
+
+VERSION = 1
+
+
+def result_path(out, name, corner):
+    return pathlib.Path(out) / "characterise" / f"{name}.{corner.name}.json"
+
+
+def setup(root, out, cell, corner, kit):
+    netlist = (pathlib.Path(root) / out / "extracted" / f"{cell.name}.spice").resolve()
+    return decks.Setup(cell.name, run.ports(netlist, cell.name), netlist,
+                       kit.root / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib", corner.section,
+                       corner.voltage, corner.temperature)
+
+
+# ----------------------------------------------------------------------
+# Jobs of one cell
+# ----------------------------------------------------------------------
+
+def jobs(cell, where):
+    found = []
+    every = events.events(cell)
+    for event in every:
+        for index in range(len(decks.SLEWS_NS)):
+            if event.kind == "three_state_disable":
+                found.append((("disable", event, index), run.disable_job(where, cell, event, index)))
+            else:
+                found.append((("arc", event, index), run.arc_job(where, cell, event, index)))
+
+    quiet = set(events.quiet(cell))
+    for state in events.states(cell):
+        for group in events.groups(cell):
+            edge = "rise" if state[group.primary] == 0 else "fall"
+            if not events.allowed(cell, group, state, edge):
+                continue
+            side = tuple(sorted((name, value) for name, value in state.items() if name not in group.pins))
+            for index in range(len(decks.SLEWS_NS)):
+                key = ("pin", group, edge, side, index, (group, edge, side) in quiet)
+                found.append((key, run.pin_job(where, cell, group, state, edge, index)))
+
+    for pin in cell.outputs():
+        if not pin.three_state:
+            continue
+        for state in events.states(cell):
+            if events.output_value(pin, state) == events.Z:
+                for edge in measure.EDGES:
+                    found.append((("off", pin.name, edge), run.output_job(where, cell, pin, state, edge)))
+
+    for state in events.states(cell):
+        found.append((("leakage", tuple(sorted(state.items()))), run.leakage_job(where, cell, state)))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+def _worst(candidates, what):
+    """Greatest figure over side states, by name so that a failure says which."""
+    return measure.greatest({f"{what} {index}": value for index, value in enumerate(candidates)})[1]
+
+
+def tables(cell, found):
+    slews, loads = range(len(decks.SLEWS_NS)), range(len(decks.LOADS_PF))
+    timing, power = {}, {}
+    for (kind, *key), figures in found:
+        if kind == "arc":
+            event, index = key
+            group = timing.setdefault((event.output, event.group.primary, event.kind), {"events": []})
+            group["events"].append((event, index, figures))
+        elif kind == "disable":
+            event, index = key
+            group = timing.setdefault((event.output, event.group.primary, event.kind), {"events": []})
+            group["events"].append((event, index, figures))
+
+    arcs = []
+    for (output, related, kind), group in sorted(timing.items()):
+        entry = {"output": output, "related": related, "type": kind,
+                 "sense": events.sense(kind, {(event.edge, event.output_edge) for event, _, _ in group["events"]}),
+                 "partner": cell_partner(cell, related), "tables": {}}
+        for edge in measure.EDGES:
+            chosen = [(event, index, figures) for event, index, figures in group["events"] if event.output_edge == edge]
+            if not chosen:
+                continue
+            if kind == "three_state_disable":
+                for figure, name in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+                    entry["tables"][name] = [
+                        _worst([figures[0][figure] for _, index, figures in chosen if index == slew], figure)
+                        for slew in slews]
+                continue
+            for figure, name in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition"), ("energy", f"{edge}_power")):
+                table = [[_worst([figures[load][figure] for _, index, figures in chosen if index == slew], figure)
+                          for load in loads] for slew in slews]
+                if figure == "energy":
+                    power.setdefault((output, related), {})[name] = table
+                else:
+                    entry["tables"][name] = table
+        arcs.append(entry)
+
+    pins, pin_power = {}, {}
+    for (kind, *key), figures in found:
+        if kind == "pin":
+            group, edge, side, index, quiet = key
+            if index == decks.SLEWS_NS.index(decks.PIN_SLEW):
+                for name, value in figures[0]["capacitance"].items():
+                    pins[name] = max(pins.get(name, 0.0), value)
+            if quiet:
+                pin_power.setdefault(group.primary, {}).setdefault(f"{edge}_power", {}).setdefault(index, []).append(
+                    figures[0]["energy"])
+        elif kind == "off":
+            name, _ = key
+            pins[name] = max(pins.get(name, 0.0), figures[0]["capacitance"])
+
+    input_power = {name: {table: [_worst(by_slew[slew], "energy") for slew in slews] for table, by_slew in edges.items()}
+                   for name, edges in pin_power.items()}
+    leakage = [{"when": events.when(state), "value": figures[0]["leakage"]}
+               for (kind, *key), figures in found if kind == "leakage" for state in key]
+    return {"arcs": arcs,
+            "power": [{"output": output, "related": related, **entry} for (output, related), entry in sorted(power.items())],
+            "capacitance": dict(sorted(pins.items())), "input_power": input_power, "leakage": leakage}
+
+
+def cell_partner(cell, name):
+    for group in events.groups(cell):
+        if group.primary == name:
+            return group.partner
+    return None
+
+
+# ----------------------------------------------------------------------
+# One cell at one corner
+# ----------------------------------------------------------------------
+
+def characterise(root, out, cell, corner, kit, workers=1):
+    start = time.monotonic()
+    where = setup(root, out, cell, corner, kit)
+    listed = jobs(cell, where)
+    folder = pathlib.Path(root) / out / "characterise" / cell.name / corner.name
+    results = run.run_jobs([job for _, job in listed], folder, kit.root, workers)
+    found = [(key, results[job.name]) for key, job in listed]
+    data = {"generator": "librampcell characterise", "version": VERSION, "cell": cell.name, "corner": corner.name,
+            "netlist": f"{out}/extracted/{cell.name}.spice", "slews": list(decks.SLEWS_NS),
+            "loads": list(decks.LOADS_PF), "runs": len(listed), **tables(cell, found), "seconds": run.elapsed(start)}
+    run.write_json(result_path(pathlib.Path(root) / out, cell.name, corner), data)
+    return data
