@@ -28,34 +28,21 @@ def main(argv=None):
     timing.add_argument("--out", default="build", help="output folder under the project root")
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "models":
-        try:
+    try:
+        if arguments.command == "models":
             build.models(".", arguments.out, arguments.kit)
-        except build.BuildError as error:
-            print(f"librampcell: {error}", file=sys.stderr)
-            return 1
-        return 0
-
-    if arguments.command == "characterise":
-        try:
+        elif arguments.command == "characterise":
             for name, corner, data in build.characterise(".", arguments.cells, arguments.out, arguments.kit,
                                                          arguments.jobs, arguments.corner):
-                print(f"{name:16} {corner:3} {data['runs']:4} runs  {data['seconds']:7.1f} s")
-        except build.BuildError as error:
-            print(f"librampcell: {error}", file=sys.stderr)
-            return 1
-        return 0
-
-    if arguments.command == "build":
-        try:
+                print(f"{name:16} {corner:3} {data['runs']:4} runs  {data['seconds']:7.1f} s", flush=True)
+        else:
             made = build.build(".", arguments.cells, arguments.out, arguments.kit)
-        except build.BuildError as error:
-            print(f"librampcell: {error}", file=sys.stderr)
-            return 1
-        for name, view in made.items():
-            print(f"{name:16} {view.drawing.width / 1000:5.2f} um wide  {view.area_um2:6.2f} um2")
+            for name, view in made.items():
+                print(f"{name:16} {view.drawing.width / 1000:5.2f} um wide  {view.area_um2:6.2f} um2")
+    except build.BuildError as error:
+        print(f"librampcell: {error}", file=sys.stderr)
+        return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

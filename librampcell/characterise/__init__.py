@@ -37,15 +37,10 @@ def jobs(cell, where):
                 found.append((("arc", event, index), run.arc_job(where, cell, event, index)))
 
     quiet = set(events.quiet(cell))
-    for state in events.states(cell):
-        for group in events.groups(cell):
-            edge = "rise" if state[group.primary] == 0 else "fall"
-            if not events.allowed(cell, group, state, edge):
-                continue
-            side = tuple(sorted((name, value) for name, value in state.items() if name not in group.pins))
-            for index in range(len(decks.SLEWS_NS)):
-                key = ("pin", group, edge, side, index, (group, edge, side) in quiet)
-                found.append((key, run.pin_job(where, cell, group, state, edge, index)))
+    for state, group, edge, _, side in events.switches(cell):
+        for index in range(len(decks.SLEWS_NS)):
+            key = ("pin", group, edge, side, index, (group, edge, side) in quiet)
+            found.append((key, run.pin_job(where, cell, group, state, edge, index)))
 
     for pin in cell.outputs():
         if not pin.three_state:

@@ -155,9 +155,8 @@ def states(cell):
         yield state
 
 
-def events(cell):
-    """Every allowed switch of one input group that changes an output."""
-    found = []
+def switches(cell):
+    """(state, group, edge, state after, side) of every allowed switch of one input group."""
     for state in states(cell):
         for group in groups(cell):
             level = state[group.primary]
@@ -167,28 +166,24 @@ def events(cell):
             after = dict(state)
             after.update(group.levels(1 - level))
             side = tuple(sorted((name, value) for name, value in state.items() if name not in group.pins))
-            for pin in cell.outputs():
-                old, new = output_value(pin, state), output_value(pin, after)
-                if old != new and not (old == Z and new == Z):
-                    found.append(Event(group, edge, side, pin.name, old, new))
+            yield state, group, edge, after, side
+
+
+def events(cell):
+    """Every allowed switch that changes an output."""
+    found = []
+    for state, group, edge, after, side in switches(cell):
+        for pin in cell.outputs():
+            old, new = output_value(pin, state), output_value(pin, after)
+            if old != new:
+                found.append(Event(group, edge, side, pin.name, old, new))
     return found
 
 
 def quiet(cell):
-    """Allowed switches of one input group that change no output, for input-pin energy."""
-    found = []
-    for state in states(cell):
-        for group in groups(cell):
-            level = state[group.primary]
-            edge = "rise" if level == 0 else "fall"
-            if not allowed(cell, group, state, edge):
-                continue
-            after = dict(state)
-            after.update(group.levels(1 - level))
-            if all(output_value(pin, state) == output_value(pin, after) for pin in cell.outputs()):
-                side = tuple(sorted((name, value) for name, value in state.items() if name not in group.pins))
-                found.append((group, edge, side))
-    return found
+    """Allowed switches that change no output, for input-pin energy."""
+    return [(group, edge, side) for state, group, edge, after, side in switches(cell)
+            if all(output_value(pin, state) == output_value(pin, after) for pin in cell.outputs())]
 
 
 def sense(kind, pairs):

@@ -114,11 +114,11 @@ def arc_job(setup, cell, event, slew_index):
 
 
 def disable_job(setup, cell, event, slew_index):
-    """Time from the input's middle until the driver lets go of a held output.
+    """Time from the input's middle until the driver lets go of the output.
 
-    The output is held near its driven level by a source, and the driver
-    has let go once the source's current is below OFF_SHARE of its value
-    before the event. Its slew is the 80% to 20% time of that current.
+    A source keeps the output near its driven level, and the driver has
+    let go once the source's current is below OFF_SHARE of its value
+    before the event. The slew is the 80% to 20% time of that current.
     """
     slew = decks.SLEWS_NS[slew_index]
     output = event.output.lower()
