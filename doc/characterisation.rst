@@ -129,7 +129,7 @@ sg13g2_inv_1 leakage                   63.0 pW      306.5 pW
 =====================================  ===========  ===========
 
 Delays are in ps and leakage in pW where no unit is given. The characterisation
-of the cell takes 68 ngspice runs and 8 to 10 s a corner on four workers
+of the cell takes 68 ngspice runs and 8 to 11 s a corner on four workers
 in .ci/run.
 
 5. Second calculations

@@ -68,11 +68,7 @@ def tables(cell, found):
     slews, loads = range(len(decks.SLEWS_NS)), range(len(decks.LOADS_PF))
     timing, power = {}, {}
     for (kind, *key), figures in found:
-        if kind == "arc":
-            event, index = key
-            group = timing.setdefault((event.output, event.group.primary, event.kind), {"events": []})
-            group["events"].append((event, index, figures))
-        elif kind == "disable":
+        if kind in ("arc", "disable"):
             event, index = key
             group = timing.setdefault((event.output, event.group.primary, event.kind), {"events": []})
             group["events"].append((event, index, figures))
