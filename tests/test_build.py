@@ -133,21 +133,11 @@ def test_width_inside_row(tmp_path, old, new):
     ("w=0.74u", "w=0.295u", "XMN is 0.295 um wide, less than the 0.3 um"),
     ("w=1.12u", "w=0.295u", "XMP is 0.295 um wide, less than the 0.3 um"),
     ("w=0.74u", "w=0.742u", "XMN: w=0.742u is not on the 5 nm grid"),
-])
-def test_width_outside_row_writes_nothing(tmp_path, old, new, message):
-    root = resized(project(tmp_path), old, new)
-    result = run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"])
-    assert result.returncode == 1
-    assert message in result.stderr
-    assert written(root) == []
-
-
-# A bare 0.74 is 0.74 m, which once kept the build busy without end.
-@pytest.mark.parametrize("old, new, message", [
+    # A bare 0.74 is 0.74 m, which once kept the build busy without end
     ("w=0.74u", "w=0.74", "XMN: w=0.74 has no unit"),
     ("l=0.13u ng=1\nXMN", "l=0.13 ng=1\nXMN", "XMP: l=0.13 has no unit"),
 ])
-def test_size_without_unit_fails_at_once(tmp_path, old, new, message):
+def test_size_outside_row_writes_nothing(tmp_path, old, new, message):
     root = resized(project(tmp_path), old, new)
     result = run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"])
     assert result.returncode == 1

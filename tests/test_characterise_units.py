@@ -12,7 +12,7 @@ import pytest
 
 from librampcell import build, characterise, liberty, netlist, verilog
 from librampcell import cell as cells
-from librampcell.characterise import decks, events
+from librampcell.characterise import decks, events, run
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -401,3 +401,10 @@ def test_models_refuse_foreign_characterisation(tmp_path, damage):
     path.write_text(damage(characterisation()))
     with pytest.raises(build.BuildError, match=r"rc_tginv0_1\.tt\.json"):
         build.models(root)
+
+
+def test_runs_never_share_a_folder(tmp_path):
+    twins = [run.Job("pin-A-rise", "", [], None), run.Job("pin-A-rise", "", [], None)]
+    with pytest.raises(run.CharacteriseError, match="share the folder pin-A-rise"):
+        run.run_jobs(twins, tmp_path, tmp_path, 1)
+    assert not any(tmp_path.iterdir())

@@ -28,8 +28,7 @@ def setup(root, out, cell, corner, kit):
 
 def jobs(cell, where):
     found = []
-    every = events.events(cell)
-    for event in every:
+    for event in events.events(cell):
         for index in range(len(decks.SLEWS_NS)):
             if event.kind == "three_state_disable":
                 found.append((("disable", event, index), run.disable_job(where, cell, event, index)))

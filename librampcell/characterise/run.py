@@ -245,6 +245,9 @@ def execute(job, folder, kit_root):
 
 def run_jobs(jobs, folder, kit_root, workers):
     """Every job, workers at a time; the first failure stops the cell."""
+    names = [job.name for job in jobs]
+    if repeated := sorted({name for name in names if names.count(name) > 1}):
+        raise CharacteriseError(f"two runs would share the folder {repeated[0]}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job.name: pool.submit(execute, job, folder / job.name, kit_root) for job in jobs}
         return {name: future.result() for name, future in futures.items()}
