@@ -9,7 +9,7 @@ CELLS        = $(basename $(notdir $(wildcard cells/*.toml)))
 # fault planted in a copy of the project is what gets built.
 LIBRAMPCELL  = PYTHONPATH=$(CURDIR) $(PYTHON) -m librampcell
 
-.PHONY: all views extract characterise models cell update-views test pytest signoff clean
+.PHONY: all views extract characterise models cell cases update-views test pytest signoff clean
 
 all: views extract characterise models
 
@@ -31,6 +31,13 @@ models: characterise
 cell:
 	$(LIBRAMPCELL) build $(CELL)
 	$(LIBRAMPCELL) models
+
+# Layout cases of the router, judged by their own scratch configuration
+CASES = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source
+
+cases: views
+	$(LIBRAMPCELL) build --cells tests/cases/layout --out build/cases $(CASES)
+	signoff run tests/cases/layout/scratch.toml --only drc,lvs
 
 # Copy the built LEF, Verilog and Liberty over the committed ones
 update-views: all

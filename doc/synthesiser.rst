@@ -22,10 +22,11 @@ kit.py         layer numbers from the kit's KLayout layer properties, rule
                values from the kit's PCell technology file
 netlist.py     reads and checks the schematic
 cell.py        reads the description and matches its pins to the ports
-place.py       orders devices into columns, nMOS below and pMOS above,
-               with shared diffusion between neighbouring columns
-route.py       rails, wells, diffusion, gates, contacts, Metal1 straps, gate
-               pads and Via1 drops to the power-clock rails
+place.py       pairs each nMOS with a pMOS on its gate net and orders the
+               pairs into Euler chains, nMOS below and pMOS above
+route.py       Metal2 trunks by the left-edge rule, Metal1 verticals, gate
+               pads, Via1 drops to the rails and pin landings, then the
+               drawing of rails, wells, diffusion, gates and contacts
 gds.py         GDS with pins, labels and the placement boundary
 lef.py         cell abstracts and the RampSite site
 verilog.py     behavioural model with three-state outputs
@@ -33,10 +34,6 @@ liberty.py     one library for each corner (tables come with the
                characteriser)
 =============  ===========================================================
 
-The router places gate contacts in a pin column left of the diffusion and
-joins each diffusion net with one Metal1 strap. A cell whose nets need a
-horizontal connection between columns is refused with an error, because the
-channel router is not written yet. rc_tginv0_1 and rc_tap_1 need none.
 
 2. Schematic rules
 ==================
@@ -58,19 +55,113 @@ listed in the following table.
 ======  =========  =========  ===============================================
 Row     Least      Greatest   Set by
 ======  =========  =========  ===============================================
-nMOS    0.30 um    0.88 um    Cnt.a and Cnt.c; Gat.d below the lower gate pad
-pMOS    0.30 um    1.19 um    Cnt.a and Cnt.c; NW.c above the n-well edge
+nMOS    0.15 um    0.88 um    Act.a; Gat.d below the lower gate pad
+pMOS    0.15 um    1.19 um    Act.a; NW.c above the n-well edge
 ======  =========  =========  ===============================================
 
-rc_tginv0_1 drawn at both limits of both rows passed ``drc`` and ``lvs``, and
-drawn 10 nm past the greatest widths it failed NW.c and Gat.d. These were
-scratch copies of the project, checked with ``signoff run
-signoff/rampcell.toml --only drc,lvs`` (the second with the width check
-removed from the copy). A port that reaches no device is
+A device narrower than the 0.30 um that holds one contact (Cnt.a and Cnt.c)
+is drawn as a dogbone, with a 0.30 um square of diffusion at each contact
+and its gate Cnt.c plus Gat.d from the square, as the kit's PCells draw it.
+rc_tginv0_1 drawn at both greatest widths passed ``drc`` and ``lvs``, and
+drawn 10 nm past them it failed NW.c and Gat.d. These were scratch copies of
+the project, checked with ``signoff run signoff/rampcell.toml --only
+drc,lvs`` (the second with the width check removed from the copy), before
+the channel router. The dogbone was checked on the flip-flop layout case of
+section 3, whose input nMOS are 0.15 um wide. A port that reaches no device is
 legal and is drawn as a pin alone, which is what the planted fault that removes
 the pMOS of rc_tginv0_1 leaves behind.
 
-3. Rule values
+3. Placement and routing
+========================
+
+Every nMOS is paired with the first free pMOS on its gate net, and a device
+with no partner gets a slot of its own with the other row empty. The placer
+searches the orders and orientations of the slots for Euler chains, in which
+neighbouring devices share a diffusion contact in both rows, and a diffusion
+break costs a second contact column. The search stops after 200,000 steps
+and keeps the 24 best orders, ranked by breaks, then by the most nets that
+cross one column, then by their summed spans. A description can fix the
+order with ``columns``, and rc_tginv0_1 does so to put its two gates, which
+have different gate nets, in one column. The router tries the orders in turn
+and keeps the first that routes.
+
+Contact and gate columns alternate at 0.42 um or wider, so that every column
+can carry a Metal1 vertical with a Via1 landing of 0.29 um by 0.21 um. The
+router then closes neighbouring columns up to what their Metal1, their vias,
+the gate-to-contact rules and Act.b allow, down to 0.34 um, and keeps the
+closer spacing only when the cell saves a site and every trunk and pin
+landing still fits. p-diffusion stays pSD.c inside the cell edge, because the
+tap has no pSD in that row.
+
+The numbers of the routing channel are given in the following table.
+
+================================  =====================================
+Item                              Value
+================================  =====================================
+Metal2 trunk tracks               6, at y = 1.47 um to 3.57 um, 0.42 um apart
+Trunk width                       Mn.a (0.20 um), ends Via1 plus 0.05 um past the last via
+Gate pads                         y = 1.60 um to 2.61 um, nMOS gate below pMOS gate
+Pin landing                       0.66 um by 0.22 um on a free track, 0.21 um from other Metal2
+================================  =====================================
+
+A net that meets more than one column gets a trunk. Trunks are assigned from
+the lowest track up by the left-edge rule. A net takes a track only when
+every net that must lie below it already has a lower track, which is the
+vertical-constraint graph (in a column, the net from the pMOS row lies above
+the net from the nMOS row, and in a column with two gate nets the pMOS gate's
+trunk lies above the nMOS gate's). A loop in that graph is broken by a
+dogleg: one net of the loop is split at a jog column inserted between the two
+columns that close the loop, and its two halves take trunks of their own,
+joined by a Metal1 vertical and two Via1 in the jog column. A net that finds
+no track in any of the orders tried stops the build with an error that names
+it.
+
+A supply or phase terminal in the row next to its rail reaches the rail
+directly, VSS and PCB from the nMOS row and VDD and PC from the pMOS row, by
+Metal1 or a Via1 drop. A far-row terminal goes straight across the column
+where nothing else lies in the way. Otherwise a phase terminal gets a trunk
+on the track next to its rail (PCB on the lowest, PC on the highest), joined
+to the rail by a Metal2 strap, which is how the pMOS sources of a flip-flop
+master reach PCB. Gate terminals on a supply or phase net run on Metal1 to
+the rail.
+
+Every signal pin is the Metal1 of its net, and the router reserves a free
+Metal2 landing on one track where the pin's Metal1 crosses it, so that a
+block router can drop a Via2 and a Via1 there. The landing is left empty and
+is not an obstruction, while every trunk and strap is one in LEF. The pin's
+Metal1 then grows across the pin band as far as its column allows, and every
+other piece of Metal1 grows to at least M1.d (0.09 um2).
+
+3.1 Layout cases
+----------------
+
+Each case in tests/cases/layout/ is built in tests/test_layout.py, which
+checks its pin landings, its trunks and the feature that it exercises. The
+cases are listed in the following table.
+
+=================  ======================================  ==========  ==========
+Case               Exercises                               Width       Area
+=================  ======================================  ==========  ==========
+case_dff16         two 2N-2N2P stages with clamps, the     11.04 um    55.64 um2
+                   master's pMOS sources on PCB
+case_dogleg        drains that cross between the rows      2.88 um     14.52 um2
+                   in every order without a break
+case_alone         a pMOS with no nMOS on its gate net     2.40 um     12.10 um2
+case_gate_vss      an nMOS gate tied to VSS                2.40 um     12.10 um2
+case_pcb_source    a pMOS whose source is PCB              1.92 um     9.68 um2
+case_dense         16 nMOS on 10 nets that cross           none        none
+=================  ======================================  ==========  ==========
+
+case_dense stops the build with the error ``net N3 finds no free Metal2
+track among the 6 between the rails in every one of the placements tried``.
+``make cases`` builds the other five into build/cases/ and runs ``signoff run
+tests/cases/layout/scratch.toml --only drc,lvs``, a scratch configuration of
+the cases and rc_tap_1 that is never the library's. That run passed drc for
+all 6 cells and lvs for all 12 items, the 16-device flip-flop included.
+``lef``, ``abutment`` and ``original`` of the same cases also passed in a
+scratch run. No case was simulated.
+
+4. Rule values
 ==============
 
 Rule values are read from the kit's PCell technology file at run time and are
@@ -81,7 +172,7 @@ from either table fails that test. A missing kit, an unknown kit name, and a
 truncated or garbled table stop the build with the file named and nothing
 written.
 
-4. PDKMaster
+5. PDKMaster
 ============
 
 The requirements name PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2 as the
@@ -91,7 +182,7 @@ project and tried on this template. The scripts and their report are in
 studies/pdkmaster/, and each finding below names the script that showed it.
 Abutment, LVS and routing of the package's cells were not tried.
 
-4.1 Decisive reasons
+5.1 Decisive reasons
 --------------------
 
 Three needs of the library are outside what the packages do, as listed in the
@@ -118,7 +209,7 @@ rests on ``klayout.db``.
        type, and a number such as "1.12" is refused with a ValueError.
      - trial_rails_netlist.py
 
-4.2 Findings that could be worked round
+5.2 Findings that could be worked round
 ---------------------------------------
 
 The other findings of the trial would not have ruled the packages out on

@@ -32,12 +32,12 @@ class Views:
         return self.drawing.width * template.HEIGHT / 1e6
 
 
-def described(root):
-    return sorted(path.stem for path in (pathlib.Path(root) / "cells").glob("*.toml"))
+def described(root, folder="cells"):
+    return sorted(path.stem for path in (pathlib.Path(root) / folder).glob("*.toml"))
 
 
-def views(root, name, kit):
-    folder = pathlib.Path(root) / "cells"
+def views(root, name, kit, folder="cells"):
+    folder = pathlib.Path(root) / folder
     spice, toml = folder / f"{name}.spice", folder / f"{name}.toml"
     for path in (spice, toml):
         if not path.exists():
@@ -52,21 +52,21 @@ def views(root, name, kit):
             raise BuildError(f"{spice}: a tap holds no device")
         drawing = route.tap(cell, kit)
     else:
-        drawing = route.logic(cell, subcircuit, place.place(cell, subcircuit, kit), kit)
+        drawing = route.logic(cell, subcircuit, kit)
     return Views(cell, subcircuit, drawing, lef.write(cell, subcircuit, drawing, kit), verilog.write(cell, subcircuit))
 
 
-def build(root=".", names=None, out="build", kit_name="ihp-sg13g2"):
+def build(root=".", names=None, out="build", kit_name="ihp-sg13g2", folder="cells"):
     """Make the layout and LEF of the named cells (default: all described), or nothing if any fails."""
     root, out = pathlib.Path(root), pathlib.Path(root) / out
     try:
         kit = kits.load(kit_name)
         template.check(kit)
-        every = described(root)
+        every = described(root, folder)
         names = list(names or every)
         if unknown := [name for name in names if name not in every]:
-            raise BuildError(f"no description cells/{unknown[0]}.toml")
-        made = {name: views(root, name, kit) for name in names}
+            raise BuildError(f"no description {folder}/{unknown[0]}.toml")
+        made = {name: views(root, name, kit, folder) for name in names}
         layouts = {name: gds.layout(view.drawing, kit) for name, view in made.items()}
     except (*ERRORS, BuildError) as error:
         raise BuildError(str(error)) from None

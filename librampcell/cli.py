@@ -15,6 +15,7 @@ def main(argv=None):
     making.add_argument("cells", nargs="*", metavar="CELL")
     making.add_argument("--kit", default="ihp-sg13g2")
     making.add_argument("--out", default="build", help="output folder under the project root")
+    making.add_argument("--cells", dest="folder", default="cells", help="folder of the schematics and descriptions")
     modelling = commands.add_parser("models", help="write the Verilog and Liberty of every cell from its "
                                     "characterisation")
     modelling.add_argument("--kit", default="ihp-sg13g2")
@@ -36,7 +37,7 @@ def main(argv=None):
                                                          arguments.jobs, arguments.corner):
                 print(f"{name:16} {corner:3} {data['runs']:4} runs  {data['seconds']:7.1f} s", flush=True)
         else:
-            made = build.build(".", arguments.cells, arguments.out, arguments.kit)
+            made = build.build(".", arguments.cells, arguments.out, arguments.kit, arguments.folder)
             for name, view in made.items():
                 print(f"{name:16} {view.drawing.width / 1000:5.2f} um wide  {view.area_um2:6.2f} um2")
     except build.BuildError as error:

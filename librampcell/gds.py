@@ -39,6 +39,7 @@ class Drawing:
     width: int
     shapes: list = dataclasses.field(default_factory=list)
     labels: list = dataclasses.field(default_factory=list)
+    landings: list = dataclasses.field(default_factory=list)
 
     def add(self, layer, left, bottom, right, top, net=None, pin=False):
         self.shapes.append(Shape(layer, (left, bottom, right, top), net, pin))

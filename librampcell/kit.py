@@ -11,14 +11,18 @@ import xml.etree.ElementTree as ElementTree
 
 USED_RULES = (
     "grid",
-    "Act_b",
+    "Act_a", "Act_b",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_f",
-    "M1_b", "M1_c1",
-    "V1_a", "V1_c", "V1_c1",
+    "M1_a", "M1_b", "M1_c1", "M1_d",
+    "V1_a", "V1_b", "V1_c", "V1_c1",
+    "Mn_a", "Mn_b", "Mn_d",
     "NW_c", "NW_d", "NW_e", "NW_f",
-    "pSD_c", "pSD_c1", "pSD_d", "pSD_i",
+    "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_i", "pSD_k",
 )
+
+# Areas in um2, which are not on the grid
+AREA_RULES = ("M1_d", "Mn_d", "pSD_k")
 
 USED_LAYERS = (
     "Activ.drawing", "GatPoly.drawing", "Cont.drawing",
@@ -80,6 +84,8 @@ class Kit:
         return self.rules[name]
 
     def um(self, name):
+        if name in AREA_RULES:
+            raise KitError(f"{name} is an area; read it with nm2")
         value = self.rule(name)
         grid = round(self.rules["grid"] * 1000)
         nm = round(value * 1000)
@@ -87,6 +93,11 @@ class Kit:
             raise KitError(f"{self._file('rules')}: {name} = {value} um "
                            f"is not on the {grid} nm grid")
         return nm
+
+    def nm2(self, name):
+        if name not in AREA_RULES:
+            raise KitError(f"{name} is no area rule")
+        return round(self.rule(name) * 1e6)
 
     def _file(self, role):
         return self.root / getattr(KITS[self.name], role)
@@ -176,7 +187,8 @@ def load(name="ihp-sg13g2", pdk_root=None):
     # Check every used rule against the grid now, so a bad kit stops the
     # build here rather than part way through a layout.
     for rule in USED_RULES:
-        kit.um(rule)
+        if rule not in AREA_RULES:
+            kit.um(rule)
     return kit
 
 

@@ -1,5 +1,5 @@
 # ======================================================================
-# place.py   devices into shared-diffusion columns
+# place.py   devices into Euler chains of paired columns
 # ======================================================================
 
 import dataclasses
@@ -9,6 +9,13 @@ from . import template
 
 class PlaceError(Exception):
     pass
+
+
+# Orders tried before the search settles for the best found so far
+SEARCH_LIMIT = 200000
+
+# Orders handed to the router, best first
+CANDIDATES = 24
 
 
 @dataclasses.dataclass(frozen=True)
@@ -21,59 +28,31 @@ class Gate:
 
 
 @dataclasses.dataclass(frozen=True)
-class Column:
-    x: int
+class Slot:
+    """One gate column: the nMOS below and the pMOS above, either of which may be empty."""
+
     nmos: Gate | None
     pmos: Gate | None
 
-
-@dataclasses.dataclass(frozen=True)
-class Contact:
-    """A column of diffusion contacts in one row, on the net between two gates."""
-
-    row: str
-    x: int
-    net: str
+    def rows(self):
+        return (("n", self.nmos), ("p", self.pmos))
 
 
 @dataclasses.dataclass(frozen=True)
 class Placement:
-    columns: tuple
-    contacts: tuple
-    right: int
+    """Slots from left to right, and before each one whether the diffusion breaks."""
+
+    slots: tuple
+    breaks: tuple
+
+    @property
+    def cost(self):
+        return sum(self.breaks[1:])
 
 
-def _pairs(cell, subcircuit):
-    """(nMOS, pMOS) for each column, in the described order or the netlist's."""
-    devices = {device.name: device for device in subcircuit.devices}
-    if cell.columns:
-        named = [name for column in cell.columns for name in column]
-        if unknown := [name for name in named if name not in devices]:
-            raise PlaceError(f"{cell.name}: columns name {', '.join(unknown)}, which the schematic lacks")
-        if left := [name for name in devices if name not in named]:
-            raise PlaceError(f"{cell.name}: columns leave out {', '.join(left)}")
-        pairs = []
-        for column in cell.columns:
-            kinds = [devices[name].kind for name in column]
-            if len(column) > 2 or len(set(kinds)) != len(kinds):
-                raise PlaceError(f"{cell.name}: a column holds at most one nMOS and one pMOS, not {', '.join(column)}")
-            found = {devices[name].kind: devices[name] for name in column}
-            pairs.append((found.get("nmos"), found.get("pmos")))
-        return pairs
-    nmos = [device for device in subcircuit.devices if device.kind == "nmos"]
-    pmos = [device for device in subcircuit.devices if device.kind == "pmos"]
-    count = max(len(nmos), len(pmos))
-    return [(nmos[n] if n < len(nmos) else None, pmos[n] if n < len(pmos) else None) for n in range(count)]
-
-
-def _oriented(device, left):
-    """The device turned so that its diffusion on net left faces left, or None where neither side is on it."""
-    if device.drain == left:
-        return Gate(device, device.drain, device.source)
-    if device.source == left:
-        return Gate(device, device.source, device.drain)
-    return None
-
+# ----------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------
 
 def _nm(value, name, key, grid):
     nm = round(value * 1000)
@@ -85,7 +64,7 @@ def _nm(value, name, key, grid):
 def check_sizes(cell, subcircuit, kit):
     """Every device must fit its diffusion row, before any geometry is drawn."""
     grid = round(kit.rule("grid") * 1000)
-    least, rows = template.least_width(kit), template.rows(kit)
+    least, rows = kit.um("Act_a"), template.rows(kit)
     for device in subcircuit.devices:
         name = f"{cell.name}: {device.name}"
         if device.fingers != 1:
@@ -94,51 +73,12 @@ def check_sizes(cell, subcircuit, kit):
         length = _nm(device.length, name, "l", grid)
         if length < kit.um("Gat_a"):
             raise PlaceError(f"{name} is shorter than Gat.a")
-        row = device.kind[0]
-        bottom, top = rows[row]
+        bottom, top = rows[device.kind[0]]
         if width > top - bottom:
             raise PlaceError(f"{name} is {width / 1000:g} um wide, more than the {(top - bottom) / 1000:g} um "
                              f"of the {device.kind} row (y = {bottom / 1000:g} to {top / 1000:g} um)")
         if width < least:
-            raise PlaceError(f"{name} is {width / 1000:g} um wide, less than the {least / 1000:g} um "
-                             "that holds a diffusion contact")
-
-
-def place(cell, subcircuit, kit):
-    """Gate x positions and diffusion contacts, from x = 0 at the left edge of the diffusion."""
-    check_sizes(cell, subcircuit, kit)
-    pairs = _pairs(cell, subcircuit)
-    if not pairs:
-        return Placement((), (), 0)
-
-    contact, enclosure, to_gate = kit.um("Cnt_a"), kit.um("Cnt_c"), kit.um("Cnt_f")
-    columns, contacts = [], []
-    x = enclosure + contact // 2
-    for pair in pairs:
-        before = (columns[-1].nmos, columns[-1].pmos) if columns else (None, None)
-        first = next(device for device in pair if device)
-        gates = []
-        for row, device, previous in zip("np", pair, before):
-            if device is None:
-                gates.append(None)
-            elif previous:
-                gate = _oriented(device, previous.right)
-                if gate is None:
-                    raise PlaceError(f"{cell.name}: {device.name} shares no diffusion with {previous.device.name}, "
-                                     "its left neighbour; order the columns in the description")
-                gates.append(gate)
-            else:
-                gates.append(_oriented(device, first.source) or _oriented(device, device.source))
-                contacts.append(Contact(row, x, gates[-1].left))
-
-        length = max(round(gate.device.length * 1000) for gate in gates if gate)
-        x += contact // 2 + to_gate + length // 2
-        columns.append(Column(x, *gates))
-        x += length // 2 + to_gate + contact // 2
-        for row, gate in zip("np", gates):
-            if gate:
-                contacts.append(Contact(row, x, gate.right))
-    return Placement(tuple(columns), tuple(contacts), x + contact // 2 + enclosure)
+            raise PlaceError(f"{name} is {width / 1000:g} um wide, less than the {least / 1000:g} um of Act.a")
 
 
 def row_span(row, width):
@@ -146,3 +86,113 @@ def row_span(row, width):
     if row == "n":
         return template.NMOS_BOTTOM, template.NMOS_BOTTOM + width
     return template.PMOS_TOP - width, template.PMOS_TOP
+
+
+# ----------------------------------------------------------------------
+# Pairs
+# ----------------------------------------------------------------------
+
+def pairs(cell, subcircuit):
+    """(nMOS, pMOS) for each slot: the described columns, or each nMOS with the first free pMOS on its gate net."""
+    devices = {device.name: device for device in subcircuit.devices}
+    if cell.columns:
+        named = [name for column in cell.columns for name in column]
+        if unknown := [name for name in named if name not in devices]:
+            raise PlaceError(f"{cell.name}: columns name {', '.join(unknown)}, which the schematic lacks")
+        if left := [name for name in devices if name not in named]:
+            raise PlaceError(f"{cell.name}: columns leave out {', '.join(left)}")
+        found = []
+        for column in cell.columns:
+            kinds = [devices[name].kind for name in column]
+            if len(column) > 2 or len(set(kinds)) != len(kinds):
+                raise PlaceError(f"{cell.name}: a column holds at most one nMOS and one pMOS, not {', '.join(column)}")
+            chosen = {devices[name].kind: devices[name] for name in column}
+            found.append((chosen.get("nmos"), chosen.get("pmos")))
+        return found
+
+    free = [device for device in subcircuit.devices if device.kind == "pmos"]
+    found = []
+    for device in subcircuit.devices:
+        if device.kind != "nmos":
+            continue
+        partner = next((pmos for pmos in free if pmos.gate == device.gate), None)
+        if partner:
+            free.remove(partner)
+        found.append((device, partner))
+    return found + [(None, pmos) for pmos in free]
+
+
+def _turns(device):
+    if device is None:
+        return (None,)
+    if device.drain == device.source:
+        return (Gate(device, device.drain, device.source),)
+    return (Gate(device, device.drain, device.source), Gate(device, device.source, device.drain))
+
+
+def _joins(before, after):
+    """True when the two slots share a diffusion contact in every row that both use."""
+    return all(left is None or right is None or left.right == right.left
+               for (_, left), (_, right) in zip(before.rows(), after.rows()))
+
+
+# ----------------------------------------------------------------------
+# Orders
+# ----------------------------------------------------------------------
+
+def _density(slots, breaks):
+    """Nets that need a horizontal join, counted at the busiest column, then their summed spans."""
+    columns = {}
+    position = 0
+    for slot, broken in zip(slots, breaks):
+        position += 2 if broken else 1
+        for _, gate in slot.rows():
+            if gate:
+                for net, offset in ((gate.left, -1), (gate.device.gate, 0), (gate.right, 1)):
+                    columns.setdefault(net, set()).add(position + offset)
+        position += 1
+    spans = [(min(found), max(found)) for found in columns.values() if len(found) > 1]
+    busiest = max((sum(low <= column <= high for low, high in spans) for column in range(position + 1)), default=0)
+    return busiest, sum(high - low for low, high in spans)
+
+
+def orders(cell, subcircuit, kit):
+    """Placements from fewest diffusion breaks and least crowded up, at most CANDIDATES of them."""
+    check_sizes(cell, subcircuit, kit)
+    units = pairs(cell, subcircuit)
+    if not units:
+        return [Placement((), ())]
+    choices = [[Slot(n, p) for n in _turns(nmos) for p in _turns(pmos)] for nmos, pmos in units]
+    fixed = bool(cell.columns)
+
+    found, best, count = [], [len(units)], [0]
+
+    def search(slots, breaks, used):
+        count[0] += 1
+        if len(slots) == len(units):
+            cost = sum(breaks[1:])
+            best[0] = min(best[0], cost)
+            found.append((cost, *_density(slots, breaks), len(found), Placement(tuple(slots), tuple(breaks))))
+            return
+        steps = []
+        for index in ([len(slots)] if fixed else range(len(units))):
+            if index in used:
+                continue
+            for slot in choices[index]:
+                broken = bool(slots) and not _joins(slots[-1], slot)
+                steps.append((broken, index, slot))
+        for broken, index, slot in sorted(steps, key=lambda step: step[0]):
+            if sum(breaks[1:]) + broken > best[0] + 1 or count[0] >= SEARCH_LIMIT:
+                continue
+            search(slots + [slot], breaks + [not slots or broken], used | {index})
+
+    search([], [], frozenset())
+    if not found:
+        raise PlaceError(f"{cell.name}: no order within {SEARCH_LIMIT} search steps")
+    found.sort(key=lambda entry: entry[:4])
+    return [entry[-1] for entry in found[:CANDIDATES]]
+
+
+def place(cell, subcircuit, kit):
+    """The best placement."""
+    return orders(cell, subcircuit, kit)[0]

@@ -1,8 +1,10 @@
 # ======================================================================
-# route.py   wiring of placed columns on GatPoly and Metal1
+# route.py   channel routing of placed columns
 # ======================================================================
 
 import collections
+import copy
+import dataclasses
 
 from . import gds, place, template
 
@@ -11,10 +13,20 @@ class RouteError(Exception):
     pass
 
 
+class Congestion(RouteError):
+    """A net that does not fit this placement; another order may take it."""
+
+
+# Doglegs tried on one placement before it is given up
+DOGLEG_LIMIT = 8
+
+
 def _rules(kit):
-    names = ("Act_b", "Gat_b", "Gat_c", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "M1_b", "M1_c1",
-             "V1_a", "V1_c", "V1_c1", "NW_c", "pSD_c", "pSD_c1", "pSD_i")
-    return {name: kit.um(name) for name in names}
+    names = ("Act_a", "Act_b", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_f", "M1_a",
+             "M1_b", "M1_c1", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "NW_c", "pSD_b", "pSD_c", "pSD_c1", "pSD_i")
+    rules = {name: kit.um(name) for name in names}
+    rules["M1_d"] = kit.nm2("M1_d")
+    return rules
 
 
 # ----------------------------------------------------------------------
@@ -52,8 +64,21 @@ def _cuts(low, high, size, space):
 
 
 # ----------------------------------------------------------------------
-# Logic cells
+# Columns
 # ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Column:
+    """A contact column holds the nets of its diffusion contacts, a gate column its two gates."""
+
+    kind: str
+    n: object = None
+    p: object = None
+    x: int = 0
+
+    def gates(self):
+        return [(row, gate) for row, gate in (("n", self.n), ("p", self.p)) if gate]
+
 
 def _width(gate):
     return round(gate.device.width * 1000)
@@ -63,136 +88,770 @@ def _length(gate):
     return round(gate.device.length * 1000)
 
 
-def logic(cell, subcircuit, placement, kit):
-    """The drawing of a logic cell of at most one column."""
-    rules = _rules(kit)
-    contact, to_gate = rules["Cnt_a"], kit.um("Cnt_f")
-    if len(placement.columns) > 1:
-        raise RouteError(f"{cell.name}: {len(placement.columns)} columns need a channel router, which is not written yet")
+def columns(placement):
+    """Contact and gate columns of a placement, before any x is set."""
+    found = []
+    for slot, broken in zip(placement.slots, placement.breaks):
+        if broken or not found:
+            found.append(Column("contact"))
+        before = found[-1]
+        for row, gate in slot.rows():
+            if gate:
+                setattr(before, row, gate.left)
+        found.append(Column("gate", slot.nmos, slot.pmos))
+        found.append(Column("contact", slot.nmos.right if slot.nmos else None, slot.pmos.right if slot.pmos else None))
+    return found
 
-    # Pin column left of the diffusion: a gate pad clears the first strap by M1.b.
-    pad_half = contact // 2 + rules["Cnt_d"]
-    pad_x = max(pad_half + rules["Gat_b"] // 2, contact // 2 + rules["M1_b"] // 2)
-    pad_x = -(-pad_x // 10) * 10
-    shift = pad_x + contact + rules["M1_b"] - min((c.x for c in placement.contacts), default=0)
-    diffusion_right = placement.right + shift
-    width = template.cell_width(max(diffusion_right + rules["Act_b"] // 2, 2 * pad_x + template.SITE_WIDTH))
-    drawing = gds.Drawing(cell.name, width)
-    pmos = any(column.pmos for column in placement.columns)
-    frame(drawing, cell, rules)
 
-    # Diffusion, gates and diffusion contacts
-    diffusion, channels = collections.defaultdict(list), collections.defaultdict(list)
-    for column in placement.columns:
-        x = column.x + shift
-        for row, gate in (("n", column.nmos), ("p", column.pmos)):
-            if not gate:
+def space(before, after, rules, least):
+    """Least centre distance of two neighbouring columns."""
+    pitch = template.COLUMN_PITCH
+    if before.kind == "contact" and after.kind == "contact":
+        return max(pitch, rules["Cnt_a"] + 2 * rules["Cnt_c"] + rules["Act_b"])
+    gate = before if before.kind == "gate" else after if after.kind == "gate" else None
+    if gate is None or (before.kind != "contact" and after.kind != "contact"):
+        return pitch
+    needed = 0
+    for _, device in gate.gates():
+        # A device narrower than one contact is a dogbone, whose contact
+        # square must clear the gate by Gat.d.
+        to_gate = rules["Cnt_c"] + rules["Gat_d"] if _width(device) < least else rules["Cnt_f"]
+        needed = max(needed, rules["Cnt_a"] // 2 + to_gate + _length(device) // 2)
+    return max(pitch, -(-needed // 5) * 5)
+
+
+def margin(column, rules):
+    """Distance from the cell edge to a first or last column.
+
+    p-diffusion keeps pSD.c inside the cell edge, because a neighbour such
+    as the tap has no pSD there.
+    """
+    diffusion = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+    diffusion += rules["pSD_c"] if column is not None and column.kind == "contact" and column.p else -(-rules["Act_b"] // 2)
+    metal = rules["V1_a"] // 2 + rules["V1_c1"] + -(-rules["M1_b"] // 2)
+    return -(-max(diffusion, metal) // 5) * 5
+
+
+def position(found, rules, least, spaces=None):
+    """Set the x of every column, and return the extent of the cell."""
+    if not found:
+        return 2 * margin(None, rules)
+    x = margin(found[0], rules)
+    for index, column in enumerate(found):
+        if index:
+            x += spaces[index - 1] if spaces else space(found[index - 1], column, rules, least)
+        column.x = x
+    return x + margin(found[-1], rules)
+
+
+# ----------------------------------------------------------------------
+# Pieces of Metal1 in each column
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Piece:
+    """The Metal1 of one net in one column, from low to high."""
+
+    column: int
+    net: str
+    place: str
+    low: int
+    high: int
+    vias: list = dataclasses.field(default_factory=list)
+    pad: int | None = None
+    key: str = ""
+
+    def __post_init__(self):
+        self.key = self.key or self.net
+
+
+@dataclasses.dataclass
+class Geometry:
+    rules: dict
+    least: int
+
+    @property
+    def reach(self):
+        """Half height of a Via1 landing, which takes its endcaps across the column."""
+        return self.rules["V1_a"] // 2 + self.rules["V1_c"]
+
+    @property
+    def side(self):
+        return self.rules["V1_a"] // 2 + self.rules["V1_c1"]
+
+    @property
+    def pad(self):
+        return self.rules["Cnt_a"] // 2 + self.rules["M1_c1"]
+
+
+def _strap(kit_rules, low, high):
+    """Contact centres on a diffusion from low to high, and the Metal1 that covers them."""
+    contact = kit_rules["Cnt_a"]
+    centres = _cuts(low + kit_rules["Cnt_c"], high - kit_rules["Cnt_c"], contact, kit_rules["Cnt_b"])
+    return centres, (centres[0] - contact // 2 - kit_rules["M1_c1"], centres[-1] + contact // 2 + kit_rules["M1_c1"])
+
+
+def neighbour(found, index, step):
+    """The next column that is no jog, or None at the end."""
+    index += step
+    while 0 <= index < len(found) and found[index].kind == "jog":
+        index += step
+    return found[index] if 0 <= index < len(found) else None
+
+
+def diffusion(found, row, index, least):
+    """Bottom and top of the diffusion under a contact column, from the devices on either side."""
+    widths = [max(_width(gate), least) for column in (neighbour(found, index, -1), neighbour(found, index, 1))
+              if column is not None and column.kind == "gate" for gate in [getattr(column, row)] if gate]
+    return place.row_span(row, max(widths))
+
+
+# ----------------------------------------------------------------------
+# Cell routing
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Routing:
+    columns: list
+    pieces: list
+    tracks: dict
+    trunks: dict
+    straps: list
+    width: int
+
+
+class _Router:
+    def __init__(self, cell, subcircuit, kit, placement, jogs):
+        self.cell, self.kit = cell, kit
+        self.rules = _rules(kit)
+        self.least = self.rules["Cnt_a"] + 2 * self.rules["Cnt_c"]
+        self.geometry = Geometry(self.rules, self.least)
+        self.roles = {pin.name: pin.role for pin in cell.pins.values()}
+        self.found = columns(placement)
+        for index, net in sorted(jogs, reverse=True):
+            self.found.insert(index, Column("jog", net))
+        self.jogs = list(jogs)
+        used = {net for device in subcircuit.devices for net in (device.drain, device.gate, device.source)}
+        for pin in cell.pins.values():
+            if pin.role == "signal" and pin.name not in used:
+                self.found.append(Column("pin", pin.name))
+        self.width = template.cell_width(position(self.found, self.rules, self.least))
+        self.tracks = template.tracks()
+
+    # Pieces -----------------------------------------------------------
+
+    def role(self, net):
+        return self.roles.get(net, "internal")
+
+    def pieces(self):
+        rules, geometry = self.rules, self.geometry
+        self.straps = []
+        found = []
+        for index, column in enumerate(self.found):
+            if column.kind == "contact":
+                ends = {}
+                for row in "np":
+                    net = getattr(column, row)
+                    if net is None:
+                        continue
+                    span = diffusion(self.found, row, index, self.least)
+                    centres, ends[row] = _strap(rules, *span)
+                    self.straps.append((row, index, centres))
+                if column.n and column.n == column.p:
+                    found.append(Piece(index, column.n, "both", ends["n"][0], ends["p"][1]))
+                    continue
+                for row in "np":
+                    if getattr(column, row):
+                        found.append(Piece(index, getattr(column, row), row, *ends[row]))
+            elif column.kind == "gate":
+                nets = {row: gate.device.gate for row, gate in column.gates()}
+                if len(set(nets.values())) == 1:
+                    found.append(Piece(index, next(iter(nets.values())), "gate", template.LOWER_GATE_Y - geometry.pad,
+                                       template.LOWER_GATE_Y + geometry.pad, pad=template.LOWER_GATE_Y))
+                else:
+                    found.append(Piece(index, nets["n"], "gate-n", template.LOWER_GATE_Y - geometry.pad,
+                                       template.LOWER_GATE_Y + geometry.pad, pad=template.LOWER_GATE_Y))
+                    found.append(Piece(index, nets["p"], "gate-p", template.UPPER_GATE_Y - geometry.pad,
+                                       template.UPPER_GATE_Y + geometry.pad, pad=template.UPPER_GATE_Y))
+            elif column.kind == "pin":
+                found.append(Piece(index, column.n, "pin", template.PIN_BOTTOM, template.PIN_TOP))
+
+        # A dogleg splits its net into segments, each with its own trunk,
+        # which meet in the jog column.
+        for net in sorted({column.n for column in self.found if column.kind == "jog"}):
+            cuts = [index for index, column in enumerate(self.found) if column.kind == "jog" and column.n == net]
+            for piece in found:
+                if piece.net == net:
+                    piece.key = f"{net}~{sum(piece.column > cut for cut in cuts)}"
+            for number, cut in enumerate(cuts):
+                for segment in (number, number + 1):
+                    y = self.tracks[0]
+                    found.append(Piece(cut, net, "jog", y, y, key=f"{net}~{segment}"))
+        return found
+
+    def below(self, piece, pieces):
+        return [other for other in pieces if other.column == piece.column and other is not piece and other.high < piece.low]
+
+    def above(self, piece, pieces):
+        return [other for other in pieces if other.column == piece.column and other is not piece and other.low > piece.high]
+
+    # Rails ------------------------------------------------------------
+
+    def rail(self, piece, pieces):
+        """Join a piece on a supply or phase net to its rail, or name the trunk it needs."""
+        role, net = self.role(piece.net), piece.net
+        if role == "power" or role == "ground":
+            up = role == "power"
+            blocked = self.above(piece, pieces) if up else self.below(piece, pieces)
+            if blocked:
+                raise Congestion(f"{self.cell.name}: {net} at x = {self.found[piece.column].x} nm cannot reach its "
+                                 f"rail past {blocked[0].net}")
+            if up:
+                piece.high = template.HEIGHT
+            else:
+                piece.low = 0
+            return None
+        y = template.CLOCK_RAILS[net]
+        up = y > template.NWELL_BOTTOM
+        blocked = self.above(piece, pieces) if up else self.below(piece, pieces)
+        if blocked:
+            if piece.place not in ("n", "p"):
+                raise Congestion(f"{self.cell.name}: gate net {net} at x = {self.found[piece.column].x} nm cannot "
+                                 f"reach its rail past {blocked[0].net}")
+            return self.tracks[-1] if up else self.tracks[0]
+        piece.vias.append(y)
+        piece.low, piece.high = min(piece.low, y - self.geometry.reach), max(piece.high, y + self.geometry.reach)
+        return None
+
+    # Track assignment ----------------------------------------------
+
+    def allowed(self, piece, pieces, y):
+        """Whether a trunk at height y can be reached from the piece without meeting fixed Metal1 in its column."""
+        reach, gap = self.geometry.reach, self.rules["M1_b"]
+        low, high = min(piece.low, y - reach), max(piece.high, y + reach)
+        for other in pieces:
+            if other.column != piece.column or other is piece or other.net == piece.net:
                 continue
+            if other.key in self.trunk_nets and other.net not in self.phase:
+                continue
+            if other.low - gap < high and low < other.high + gap:
+                return False
+        return True
+
+    def split(self, lower, upper):
+        """Pads of an nMOS gate below a pMOS gate in one column, for trunks at the given heights (None: no trunk)."""
+        geometry, gap = self.geometry, self.rules["M1_b"]
+        low_pad, high_pad = template.LOWER_GATE_Y, template.UPPER_GATE_Y
+        top = max(low_pad + geometry.pad, lower + geometry.reach) if lower is not None else low_pad + geometry.pad
+        bottom = min(high_pad - geometry.pad, upper - geometry.reach) if upper is not None else high_pad - geometry.pad
+        if lower is not None and upper is not None and upper - lower < 2 * geometry.reach + gap:
+            return False
+        return bottom - top >= gap
+
+    def assign(self, pieces):
+        """Tracks of the trunk nets, bottom up by the left-edge rule under the vertical constraints."""
+        columns_of = collections.defaultdict(set)
+        for piece in pieces:
+            if self.role(piece.net) in ("signal", "internal"):
+                columns_of[piece.key].add(piece.column)
+        self.trunk_nets = {key for key, found in columns_of.items() if len(found) > 1 or "~" in key}
+        self.phase = {}
+        for piece in pieces:
+            if self.role(piece.net) in ("power", "ground", "clock"):
+                track = self.rail(piece, pieces)
+                if track is not None:
+                    self.phase.setdefault(piece.net, set()).add(piece.column)
+                    piece.vias.append(track)
+                    piece.low = min(piece.low, track - self.geometry.reach)
+                    piece.high = max(piece.high, track + self.geometry.reach)
+        for net, found in self.phase.items():
+            self.trunk_nets.add(net)
+
+        # Vertical constraints: (lower, upper, column)
+        constraints = []
+        for piece in pieces:
+            if piece.key not in self.trunk_nets:
+                continue
+            for other in self.above(piece, pieces):
+                if other.key in self.trunk_nets and other.net != piece.net:
+                    constraints.append((piece.key, other.key, piece.column))
+        cycle = _cycle(constraints)
+        if cycle:
+            return cycle
+
+        span = {}
+        for net in self.trunk_nets:
+            xs = [self.found[piece.column].x for piece in pieces if piece.key == net and net not in self.phase]
+            xs += [self.found[column].x for column in self.phase.get(net, ())]
+            span[net] = (min(xs), max(xs))
+        fixed = {net: (self.tracks[-1] if template.CLOCK_RAILS[net] > template.NWELL_BOTTOM else self.tracks[0])
+                 for net in self.phase}
+        placed, order = dict(fixed), sorted(self.trunk_nets - set(fixed), key=lambda net: (span[net][0], net))
+        gap = self.rules["Mn_b"]
+        for y in self.tracks:
+            taken = [span[net] for net, track in placed.items() if track == y]
+            for net in order:
+                if net in placed:
+                    continue
+                left, right = self.ends(*span[net])
+                if any(left - other_right < gap and other_left - right < gap
+                       for other_left, other_right in (self.ends(*other) for other in taken)):
+                    continue
+                if not self.fits(net, y, pieces, placed, constraints):
+                    continue
+                placed[net] = y
+                taken.append(span[net])
+        if missing := [net for net in order if net not in placed]:
+            raise Congestion(f"{self.cell.name}: net {missing[0]} finds no free Metal2 track among the "
+                             f"{len(self.tracks)} between the rails")
+        self.trunks = {net: (span[net], placed[net]) for net in self.trunk_nets}
+        return None
+
+    def fits(self, net, y, pieces, placed, constraints):
+        for lower, upper, column in constraints:
+            if upper == net and (lower not in placed or not self.ordered(lower, net, column, placed[lower], y, pieces)):
+                return False
+            if lower == net and upper in placed:
+                return False
+        for piece in pieces:
+            if piece.key != net:
+                continue
+            if not self.allowed(piece, pieces, y):
+                return False
+            if piece.place in ("gate-n", "gate-p"):
+                partner = next(other for other in pieces if other.column == piece.column and other is not piece)
+                if partner.key in self.trunk_nets:
+                    continue
+                if piece.place == "gate-n" and not self.split(y, None):
+                    return False
+                if piece.place == "gate-p" and not self.split(None, y):
+                    return False
+        return True
+
+    def ordered(self, lower, upper, column, low_y, high_y, pieces):
+        kinds = {piece.place for piece in pieces if piece.column == column}
+        if "gate-n" in kinds:
+            return self.split(low_y, high_y)
+        return high_y - low_y >= 2 * self.geometry.reach + self.rules["M1_b"]
+
+    # Shapes -----------------------------------------------------------
+
+    def connect(self, pieces):
+        """Stretch each piece to its trunk, and set gate pads."""
+        geometry = self.geometry
+        for piece in pieces:
+            trunk = piece.key in self.trunks and piece.net not in self.phase
+            if trunk:
+                piece.vias.append(self.trunks[piece.key][1])
+            if piece.place == "jog":
+                piece.low, piece.high = piece.vias[0], piece.vias[0]
+            if piece.place in ("gate", "gate-n", "gate-p") and trunk:
+                if piece.place == "gate":
+                    piece.pad = min(max(piece.vias[-1], template.LOWER_GATE_Y), template.UPPER_GATE_Y)
+                piece.low, piece.high = piece.pad - geometry.pad, piece.pad + geometry.pad
+            for y in piece.vias:
+                piece.low, piece.high = min(piece.low, y - geometry.reach), max(piece.high, y + geometry.reach)
+
+        # Both segments of a dogleg share the jog column's vertical
+        for piece in pieces:
+            if piece.place == "jog":
+                mates = [other for other in pieces if other.column == piece.column]
+                piece.low, piece.high = min(other.low for other in mates), max(other.high for other in mates)
+        self.check(pieces)
+
+    def check(self, pieces):
+        gap = self.rules["M1_b"]
+        for piece in pieces:
+            for other in pieces:
+                if other.column == piece.column and other is not piece and other.net != piece.net \
+                        and other.low - gap < piece.high and piece.low < other.high + gap:
+                    raise Congestion(f"{self.cell.name}: nets {piece.net} and {other.net} meet on Metal1 at "
+                                     f"x = {self.found[piece.column].x} nm")
+
+    def free(self, piece, pieces, landings=None):
+        """The range a piece can grow to, past no Metal1 of its own column or too close in the next ones."""
+        gap, wire = self.rules["M1_b"], self.rules["M1_a"] // 2
+        blocks = [(other.low - gap, other.high + gap) for other in pieces
+                  if other.column == piece.column and other.net != piece.net]
+        shapes = self.shapes(pieces, landings or {})
+        for step in (-1, 1):
+            column = piece.column + step
+            if 0 <= column < len(self.found):
+                distance = abs(self.found[column].x - self.found[piece.column].x)
+                blocks += [(low - gap, high + gap) for half, low, high, _, _ in shapes[column]
+                           if distance < wire + half + gap]
+        low = max([high for low, high in blocks if high <= piece.low], default=0)
+        high = min([low for low, high in blocks if low >= piece.high], default=template.HEIGHT)
+        return low, high
+
+    def metal2(self):
+        """Every Metal2 box: rails, trunks and phase straps."""
+        boxes = []
+        for pin in self.cell.pins.values():
+            if pin.role == "clock":
+                y, half = template.CLOCK_RAILS[pin.name], template.CLOCK_RAIL_WIDTH // 2
+                boxes.append((0, y - half, self.width, y + half))
+        for key, ((left, right), y) in self.trunks.items():
+            net = key.split("~")[0]
+            half = self.rules["Mn_a"] // 2
+            boxes.append(self.trunk_box(key))
+            if net in self.phase:
+                x, rail = left, template.CLOCK_RAILS[net]
+                boxes.append((x - half, min(y, rail), x + half, max(y, rail)))
+        return boxes
+
+    def landings(self, pieces):
+        """A free Metal2 landing for every signal pin, on a track its Metal1 can reach."""
+        rules, geometry = self.rules, self.geometry
+        boxes, found = self.metal2(), {}
+        length, half, space = template.LANDING_LENGTH, template.LANDING_WIDTH // 2, template.LANDING_SPACE
+        edge = -(-rules["Mn_b"] // 2)
+        for pin in sorted(self.cell.pins.values(), key=lambda pin: pin.name):
+            if pin.role != "signal":
+                continue
+            options = []
+            for piece in pieces:
+                if piece.net != pin.name:
+                    continue
+                low, high = self.free(piece, pieces)
+                low, high = max(low, template.PIN_BOTTOM), min(high, template.PIN_TOP)
+                x = self.found[piece.column].x
+                for y in self.tracks:
+                    if y - geometry.side < low or y + geometry.side > high:
+                        continue
+                    stretch = max(0, piece.low - (y - geometry.side)) + max(0, y + geometry.side - piece.high)
+                    for shift in range(geometry.side, length - geometry.side + 1, 5):
+                        box = (x - shift, y - half, x - shift + length, y + half)
+                        if box[0] < edge or box[2] > self.width - edge:
+                            continue
+                        if any(box[0] - space < other[2] and other[0] < box[2] + space
+                               and box[1] - space < other[3] and other[1] < box[3] + space for other in boxes):
+                            continue
+                        options.append((stretch, abs(shift - length // 2), y, piece.column, piece, box))
+                        break
+            if not options:
+                raise Congestion(f"{self.cell.name}: pin {pin.name} finds no free Metal2 landing")
+            stretch, _, y, _, piece, box = min(options, key=lambda option: option[:4])
+            piece.low, piece.high = min(piece.low, y - geometry.side), max(piece.high, y + geometry.side)
+            boxes.append(box)
+            found[pin.name] = (piece.column, box)
+        self.check(pieces)
+        return found
+
+    def grow(self, pieces, landings):
+        """Pins reach across their free range, and every piece holds the least Metal1 area."""
+        for piece in sorted(pieces, key=lambda piece: (piece.column, piece.low)):
+            if self.role(piece.net) == "signal" and landings.get(piece.net, (None,))[0] == piece.column:
+                low, high = self.free(piece, pieces, landings)
+                piece.low = min(piece.low, max(low, template.PIN_BOTTOM))
+                piece.high = max(piece.high, min(high, template.PIN_TOP))
+        least = -(-self.rules["M1_d"] // self.rules["M1_a"])
+        least = -(-least // 5) * 5
+        for piece in pieces:
+            if piece.high - piece.low >= least:
+                continue
+            low, high = self.free(piece, pieces, landings)
+            grown_high = min(high, piece.low + least)
+            piece.low = max(low, min(piece.low, grown_high - least))
+            piece.high = max(piece.high, piece.low + least) if piece.low + least <= high else grown_high
+            if piece.high - piece.low < least:
+                raise Congestion(f"{self.cell.name}: Metal1 of {piece.net} at x = {self.found[piece.column].x} nm "
+                                 "has no room for the least area, M1.d")
+        self.check(pieces)
+
+    # Compaction -------------------------------------------------------
+
+    def shapes(self, pieces, landings):
+        """Metal1 of each column as (half width, low, high, net, landing height or None)."""
+        found = collections.defaultdict(list)
+        wire, geometry = self.rules["M1_a"] // 2, self.geometry
+        for piece in pieces:
+            found[piece.column].append((wire, piece.low, piece.high, piece.net, None))
+            for y in piece.vias:
+                found[piece.column].append((geometry.side, y - geometry.reach, y + geometry.reach, piece.net, y))
+        # A block router's Via1 on a pin may take the narrow Metal1 of the
+        # kit's vias, with its endcaps along the pin.
+        for net, (column, box) in landings.items():
+            y = (box[1] + box[3]) // 2
+            found[column].append((geometry.reach, y - geometry.side, y + geometry.side, net, y))
+        return found
+
+    def spaces(self, pieces, landings):
+        """Least distance of each pair of neighbouring columns that their Metal1, vias and devices allow."""
+        rules, shapes = self.rules, self.shapes(pieces, landings)
+        found = []
+        for index in range(1, len(self.found)):
+            least = self.device_space(index)
+            for half, low, high, net, landing in shapes[index - 1]:
+                for other_half, other_low, other_high, other_net, other_landing in shapes[index]:
+                    if landing is not None and landing == other_landing and net == other_net:
+                        continue
+                    if low - rules["M1_b"] < other_high and other_low < high + rules["M1_b"]:
+                        least = max(least, half + other_half + rules["M1_b"])
+                    if landing is not None and other_landing is not None and \
+                            abs(landing - other_landing) < rules["V1_a"] + rules["V1_b"]:
+                        least = max(least, rules["V1_a"] + rules["V1_b"])
+            found.append(-(-least // 5) * 5)
+        return found
+
+    def compact(self, pieces, landings, base):
+        """Columns closed up to what their Metal1, vias and devices allow, with pin landings found again.
+
+        The pitch stays where the closer columns leave a Metal2 trunk or a
+        pin without room.
+        """
+        full = ([column.x for column in self.found], self.width)
+        spaces = self.spaces(pieces, landings)
+        self.width = template.cell_width(position(self.found, self.rules, self.least, spaces))
+        self.refresh()
+        if self.width < full[1] and self.trunks_clear():
+            try:
+                trial_landings = self.landings(base)
+                if all(need <= have for need, have in zip(self.spaces(base, trial_landings), spaces)):
+                    return base, trial_landings
+            except Congestion:
+                pass
+        for column, x in zip(self.found, full[0]):
+            column.x = x
+        self.width = full[1]
+        self.refresh()
+        return pieces, landings
+
+    def device_space(self, index):
+        """Least distance that diffusion, contacts and gates alone allow between two columns."""
+        before, after = self.found[index - 1], self.found[index]
+        rules = self.rules
+        if before.kind == "contact" and after.kind == "contact":
+            return rules["Cnt_a"] + 2 * rules["Cnt_c"] + rules["Act_b"]
+        gate = before if before.kind == "gate" else after if after.kind == "gate" else None
+        if gate is None or (before.kind != "contact" and after.kind != "contact"):
+            return rules["M1_a"] + rules["M1_b"]
+        needed = rules["M1_a"] + rules["M1_b"]
+        for _, device in gate.gates():
+            to_gate = rules["Cnt_c"] + rules["Gat_d"] if _width(device) < self.least else rules["Cnt_f"]
+            needed = max(needed, rules["Cnt_a"] // 2 + to_gate + _length(device) // 2)
+        return needed
+
+    def refresh(self):
+        """Trunk spans from the columns' present x."""
+        for key, (_, y) in self.trunks.items():
+            xs = [self.found[piece.column].x for piece in self.routed if piece.key == key and key not in self.phase]
+            xs += [self.found[column].x for column in self.phase.get(key, ())]
+            self.trunks[key] = ((min(xs), max(xs)), y)
+
+    def trunks_clear(self):
+        boxes = [(key, box) for key, (_, y) in self.trunks.items() for box in [self.trunk_box(key)]]
+        for number, (key, box) in enumerate(boxes):
+            if any(_near(box, other, self.rules["Mn_b"]) for _, other in boxes[number + 1:]):
+                return False
+        return True
+
+    def ends(self, left, right):
+        """Ends of a trunk from its first to its last via, long enough for the least Metal2 area."""
+        left, right = left - self.geometry.side, right + self.geometry.side
+        short = -(-self.kit.nm2("Mn_d") // self.rules["Mn_a"]) - (right - left)
+        if short > 0:
+            grow = -(-short // 10) * 5
+            left, right = left - grow, right + grow
+        return left, right
+
+    def trunk_box(self, key):
+        (left, right), y = self.trunks[key]
+        half = self.rules["Mn_a"] // 2
+        left, right = self.ends(left, right)
+        return (left, y - half, right, y + half)
+
+    def route(self):
+        pieces = self.pieces()
+        cycle = self.assign(pieces)
+        if cycle:
+            return cycle
+        self.routed = pieces
+        self.connect(pieces)
+        base = copy.deepcopy(pieces)
+        landings = self.landings(pieces)
+        pieces, landings = self.compact(pieces, landings, base)
+        self.routed = pieces
+        self.grow(pieces, landings)
+        return Routing(self.found, pieces, landings, self.trunks, self.straps, self.width)
+
+
+def _near(box, other, gap):
+    return box[0] - gap < other[2] and other[0] < box[2] + gap and box[1] - gap < other[3] and other[1] < box[3] + gap
+
+
+def _cycle(constraints):
+    """A net and a column to split it at, where the vertical constraints close a loop, else None."""
+    graph = collections.defaultdict(list)
+    for lower, upper, column in constraints:
+        graph[lower].append((upper, column))
+    state = {}
+
+    def visit(net, path):
+        state[net] = "open"
+        for upper, column in sorted(graph[net]):
+            if state.get(upper) == "open":
+                loop = path + [(net, upper, column)]
+                start = next(index for index, (lower, _, _) in enumerate(loop) if lower == upper)
+                return loop[start:]
+            if upper not in state:
+                found = visit(upper, path + [(net, upper, column)])
+                if found:
+                    return found
+        state[net] = "done"
+        return None
+
+    for net in sorted(graph):
+        if net not in state:
+            loop = visit(net, [])
+            if loop:
+                # The first net of the loop goes below one neighbour in one
+                # column and above the other in another, so split it between.
+                (lower, upper, out_column), (_, _, in_column) = loop[0], loop[-1]
+                return lower, out_column, in_column
+    return None
+
+
+def routing(cell, subcircuit, placement, kit):
+    jogs = []
+    for _ in range(DOGLEG_LIMIT + 1):
+        router = _Router(cell, subcircuit, kit, placement, jogs)
+        found = router.route()
+        if isinstance(found, Routing):
+            return router, found
+        net, first, second = found
+        jogs.append((_original(router, min(first, second)) + 1, net))
+    raise Congestion(f"{cell.name}: {DOGLEG_LIMIT} doglegs leave the vertical constraints in a loop")
+
+
+def _original(router, index):
+    """The index a column of the router will have once every jog before it is taken out again."""
+    return index - sum(1 for column in router.found[:index] if column.kind == "jog")
+
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+def draw(cell, router, found):
+    rules, geometry = router.rules, router.geometry
+    drawing = gds.Drawing(cell.name, found.width)
+    frame(drawing, cell, rules)
+    columns, least = found.columns, router.least
+    half_contact = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+
+    # Diffusion
+    for index, column in enumerate(columns):
+        if column.kind != "gate":
+            continue
+        left, right = neighbour(columns, index, -1).x, neighbour(columns, index, 1).x
+        for row, gate in column.gates():
             bottom, top = place.row_span(row, _width(gate))
-            reach = _length(gate) // 2 + to_gate + contact + rules["Cnt_c"]
-            drawing.add("Activ", x - reach, bottom, x + reach, top)
-            diffusion[row].append((x - reach, bottom, x + reach, top))
-            channels[row].append((x - _length(gate) // 2, x + _length(gate) // 2))
-    if pmos:
+            if _width(gate) >= least:
+                drawing.add("Activ", left - half_contact, bottom, right + half_contact, top)
+                continue
+            drawing.add("Activ", left, bottom, right, top)
+            bottom, top = place.row_span(row, least)
+            for x in (left, right):
+                drawing.add("Activ", x - half_contact, bottom, x + half_contact, top)
+    if any(column.p for column in columns if column.kind == "gate"):
         top = template.PMOS_TOP + max(rules["pSD_c"], rules["pSD_i"])
-        drawing.add("pSD", 0, template.NWELL_BOTTOM, width, top)
+        drawing.add("pSD", 0, template.NWELL_BOTTOM, found.width, top)
 
-    straps = collections.defaultdict(list)
-    for found in placement.contacts:
-        x = found.x + shift
-        left, right = x - contact // 2 - rules["Cnt_c"], x + contact // 2 + rules["Cnt_c"]
-        under = [box for box in diffusion[found.row] if box[0] <= left and right <= box[2]]
-        where = f"{cell.name}: the {found.row} contact of net {found.net} at x = {x} nm"
-        if not under:
-            raise RouteError(f"{where} is not enclosed by any diffusion by Cnt.c")
-        if any(x - contact // 2 - to_gate < high and low < x + contact // 2 + to_gate for low, high in channels[found.row]):
-            raise RouteError(f"{where} lies closer than Cnt.f to a gate")
-        bottom, top = max(box[1] for box in under), min(box[3] for box in under)
-        centres = _cuts(bottom + rules["Cnt_c"], top - rules["Cnt_c"], contact, rules["Cnt_b"])
+    # Diffusion contacts
+    cut = rules["Cnt_a"] // 2
+    for row, index, centres in found.straps:
+        x = columns[index].x
         for y in centres:
-            drawing.add("Cont", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
-        straps[found.net, x].append((centres[0] - contact // 2 - rules["M1_c1"], centres[-1] + contact // 2 + rules["M1_c1"]))
+            drawing.add("Cont", x - cut, y - cut, x + cut, y + cut)
 
-    # Straps, and their drops to the rails
-    pins = {pin.name: pin for pin in cell.pins.values()}
-    wired = collections.Counter(net for net, _ in straps)
-    for (net, x), pieces in straps.items():
-        low, high = min(piece[0] for piece in pieces), max(piece[1] for piece in pieces)
-        pin = pins.get(net)
-        role = pin.role if pin else "internal"
-        if wired[net] > 1 and role != "clock":
-            raise RouteError(f"{cell.name}: net {net} has contacts in {wired[net]} places; joining them needs the channel router")
-        if role == "power":
-            high = template.HEIGHT
-        elif role == "ground":
-            low = 0
-        elif role == "clock":
-            y = template.CLOCK_RAILS[net]
-            via, end = rules["V1_a"] // 2, rules["V1_a"] // 2 + rules["V1_c1"]
-            side = via + rules["V1_c"]
+    # Gates and their pads
+    pads = {(piece.column, piece.place): piece.pad for piece in found.pieces if piece.pad is not None}
+    poly = rules["Cnt_a"] // 2 + rules["Cnt_d"]
+    for index, column in enumerate(columns):
+        if column.kind != "gate":
+            continue
+        x = column.x
+        for row, gate in column.gates():
+            pad = pads.get((index, "gate"), pads.get((index, f"gate-{row}")))
+            bottom, top = place.row_span(row, _width(gate))
+            half = _length(gate) // 2
+            if row == "n":
+                drawing.add("GatPoly", x - half, bottom - rules["Gat_c"], x + half, pad + poly)
+            else:
+                drawing.add("GatPoly", x - half, pad - poly, x + half, top + rules["Gat_c"])
+            width = max(poly, half)
+            drawing.add("GatPoly", x - width, pad - poly, x + width, pad + poly)
+            drawing.add("Cont", x - cut, pad - cut, x + cut, pad + cut)
+
+    # Metal1 verticals, Via1 landings and the bridges between landings
+    landings = collections.defaultdict(list)
+    wire = rules["M1_a"] // 2
+    for piece in found.pieces:
+        x = columns[piece.column].x
+        signal = router.role(piece.net) == "signal"
+        drawing.add("Metal1", x - wire, piece.low, x + wire, piece.high, piece.net, pin=signal)
+        for y in sorted(set(piece.vias)):
+            drawing.add("Metal1", x - geometry.side, y - geometry.reach, x + geometry.side, y + geometry.reach,
+                        piece.net, pin=signal)
+            via = rules["V1_a"] // 2
             drawing.add("Via1", x - via, y - via, x + via, y + via)
-            drawing.add("Metal1", x - side, y - end, x + side, y + end, net)
-            low, high = min(low, y), max(high, y)
-        drawing.add("Metal1", x - contact // 2, low, x + contact // 2, high, net, pin=role == "signal")
-        if role == "signal":
-            drawing.labels.append(gds.Label("Metal1", net, x, (max(low, template.PIN_BOTTOM) + min(high, template.PIN_TOP)) // 2))
+            landings[piece.net, y].append(x)
+    for (net, y), xs in landings.items():
+        xs = sorted(set(xs))
+        for left, right in zip(xs, xs[1:]):
+            if right - left - 2 * geometry.side < rules["M1_b"]:
+                drawing.add("Metal1", left, y - geometry.reach, right, y + geometry.reach, net,
+                            pin=router.role(net) == "signal")
 
-    # Gate pads in the pin column
-    slots = {"lower": template.LOWER_GATE_Y, "upper": template.UPPER_GATE_Y}
-    used = {}
-    for column in placement.columns:
-        x = column.x + shift
-        nets = {row: gate.device.gate for row, gate in (("n", column.nmos), ("p", column.pmos)) if gate}
-        if len(set(nets.values())) == 1 and len(nets) == 2:
-            net = nets["n"]
-            used[net] = "lower"
-            _gate_poly(drawing, x, column.nmos, "n", slots["upper"], rules)
-            _gate_poly(drawing, x, column.pmos, "p", slots["lower"], rules)
-            _gate_pad(drawing, pad_x, x, slots["lower"], column.nmos, rules)
-        for row, gate in (("n", column.nmos), ("p", column.pmos)):
-            if gate and gate.device.gate not in used:
-                slot = "lower" if row == "n" else "upper"
-                used[gate.device.gate] = slot
-                _gate_poly(drawing, x, gate, row, slots[slot], rules)
-                _gate_pad(drawing, pad_x, x, slots[slot], gate, rules)
+    # Metal2 trunks and the straps of far phase terminals
+    for box in router.metal2()[sum(pin.role == "clock" for pin in cell.pins.values()):]:
+        drawing.add("Metal2", *box)
 
-    # Ports that reach no device are drawn as pins alone
-    wired_nets = set(used) | {net for net, _ in straps}
-    for pin in cell.pins.values():
-        if pin.role == "signal" and pin.name not in wired_nets:
-            free = [slot for slot in ("lower", "upper") if slot not in used.values()]
-            if not free:
-                raise RouteError(f"{cell.name}: no free place for the pin {pin.name}, which reaches no device")
-            used[pin.name] = free[0]
-
-    for net, slot in used.items():
-        _pin_pad(drawing, pad_x, slots[slot], slot, net, rules)
+    # Pin labels on their landings
+    for net, (index, box) in sorted(found.tracks.items()):
+        drawing.labels.append(gds.Label("Metal1", net, columns[index].x, (box[1] + box[3]) // 2))
+        drawing.landings.append((net, box))
+    check(drawing, rules, least)
     return drawing
 
 
-def _gate_poly(drawing, x, gate, row, pad_y, rules):
-    bottom, top = place.row_span(row, _width(gate))
-    half, pad = _length(gate) // 2, rules["Cnt_a"] // 2 + rules["Cnt_d"]
-    if row == "n":
-        drawing.add("GatPoly", x - half, bottom - rules["Gat_c"], x + half, max(top + rules["Gat_c"], pad_y + pad))
-    else:
-        drawing.add("GatPoly", x - half, min(pad_y - pad, bottom - rules["Gat_c"]), x + half, top + rules["Gat_c"])
+def check(drawing, rules, least):
+    """Every diffusion contact lies inside one diffusion box by Cnt.c, and clear of every gate."""
+    activ, poly = drawing.on("Activ"), drawing.on("GatPoly")
+    enclosure = rules["Cnt_c"]
+    for shape in drawing.on("Cont"):
+        left, bottom, right, top = shape.box
+        if not any(other.box[0] <= left - enclosure and other.box[2] >= right + enclosure and
+                   other.box[1] <= bottom - enclosure and other.box[3] >= top + enclosure for other in activ):
+            if any(other.box[0] <= left and right <= other.box[2] and other.box[1] <= bottom and top <= other.box[3]
+                   for other in poly):
+                continue
+            raise RouteError(f"{drawing.name}: the contact at x = {(left + right) // 2} nm, "
+                             f"y = {(bottom + top) // 2} nm is not enclosed by any diffusion by Cnt.c")
+        for other in poly:
+            if other.box[1] < top and bottom < other.box[3] and \
+                    min(abs(other.box[0] - right), abs(left - other.box[2])) < rules["Cnt_f"] and \
+                    not (other.box[2] <= left - rules["Cnt_f"] or other.box[0] >= right + rules["Cnt_f"]):
+                raise RouteError(f"{drawing.name}: the contact at x = {(left + right) // 2} nm, "
+                                 f"y = {(bottom + top) // 2} nm lies closer than Cnt.f to a gate")
 
 
-def _gate_pad(drawing, pad_x, x, y, gate, rules):
-    pad, cut = rules["Cnt_a"] // 2 + rules["Cnt_d"], rules["Cnt_a"] // 2
-    drawing.add("GatPoly", pad_x - pad, y - pad, x + _length(gate) // 2, y + pad)
-    drawing.add("Cont", pad_x - cut, y - cut, pad_x + cut, y + cut)
+# ----------------------------------------------------------------------
+# Logic cells
+# ----------------------------------------------------------------------
 
-
-def _pin_pad(drawing, pad_x, y, slot, net, rules):
-    half, end = rules["Cnt_a"] // 2, rules["Cnt_a"] // 2 + rules["M1_c1"]
-    if slot == "lower":
-        bottom, top = template.PIN_BOTTOM, y + end
-    else:
-        bottom, top = y - end, template.PIN_TOP
-    drawing.add("Metal1", pad_x - half, bottom, pad_x + half, top, net, pin=True)
-    drawing.labels.append(gds.Label("Metal1", net, pad_x, (bottom + top) // 2))
+def logic(cell, subcircuit, kit):
+    """The drawing of a logic cell, from the first placement that routes."""
+    first = None
+    for placement in place.orders(cell, subcircuit, kit):
+        try:
+            router, found = routing(cell, subcircuit, placement, kit)
+        except Congestion as error:
+            first = first or error
+            continue
+        return draw(cell, router, found)
+    raise RouteError(f"{first} in every one of the placements tried")
 
 
 # ----------------------------------------------------------------------
@@ -216,9 +875,13 @@ def tap(cell, kit):
         y = template.WELL_TIE_Y if well else template.SUBSTRATE_TIE_Y
         drawing.add("Activ", left, y - half, right, y + half)
         if not well:
-            # The implant runs down to the cell edge to meet pSD.k.
+            # The implant keeps half of pSD.b from the bottom edge, so that
+            # taps in the flipped row below never leave a sliver of pSD
+            # between them, and reaches up far enough for pSD.k.
             margin = rules["pSD_c1"]
-            drawing.add("pSD", left - margin, 0, right + margin, y + half + margin)
+            bottom, span = -(-rules["pSD_b"] // 10) * 5, right - left + 2 * margin
+            top = max(y + half + margin, bottom + -(-kit.nm2("pSD_k") // span // 5) * 5 + 5)
+            drawing.add("pSD", left - margin, bottom, right + margin, top)
         centres = _cuts(left + enclosure, right - enclosure, contact, rules["Cnt_b"])
         for x in centres:
             drawing.add("Cont", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)

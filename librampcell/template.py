@@ -44,11 +44,29 @@ NWELL_BOTTOM     = HEIGHT // 2
 NMOS_BOTTOM      = 500
 PMOS_TOP         = 4020
 
-# Gate contacts sit in the channel between the diffusion rows, on these
-# two heights: the lower for gates that come up from an nMOS, the upper
-# for gates that come down from a pMOS.
+# Gate contacts sit in the channel between the diffusion rows, from the
+# lower height to the upper.  A column with two gate nets puts the nMOS
+# gate's pad below the pMOS gate's.
 LOWER_GATE_Y     = 1600
-UPPER_GATE_Y     = 2300
+UPPER_GATE_Y     = 2610
+
+# ----------------------------------------------------------------------
+# Columns and tracks
+# ----------------------------------------------------------------------
+
+# Contact and gate columns alternate at this pitch or wider, and each can
+# carry a Metal1 vertical.
+COLUMN_PITCH     = 420
+
+# Metal2 trunks run on these tracks between the rail bands.
+TRUNK_BOTTOM     = 1470
+TRUNK_TRACKS     = 6
+
+# A signal pin keeps a free Metal2 landing on one track, for the block
+# router's Via1 and Via2.
+LANDING_LENGTH   = 660
+LANDING_WIDTH    = 220
+LANDING_SPACE    = 210
 
 # Signal pins stay between the Metal2 rail bands.
 PIN_BOTTOM       = PCB_RAIL_Y + CLOCK_RAIL_WIDTH // 2 + 60
@@ -104,15 +122,17 @@ def check(kit, lengths=None):
     """Every template value must leave a legal place for what it positions."""
     value = lengths or values()
 
+    counts = ("TRACKS", "TRUNK_TRACKS")
+
     def require(condition, names, reason):
         if not condition:
-            given = ", ".join(f"{name} = {value[name]}{'' if name == 'TRACKS' else ' nm'}" for name in names)
+            given = ", ".join(f"{name} = {value[name]}{'' if name in counts else ' nm'}" for name in names)
             raise TemplateError(f"template value {given} leaves no legal position: {reason}")
 
     # Grid and site
     grid = round(kit.rule("grid") * 1000)
     for name, length in value.items():
-        require(name == "TRACKS" or length % grid == 0, [name], f"off the {grid} nm grid")
+        require(name in counts or length % grid == 0, [name], f"off the {grid} nm grid")
     require(value["HEIGHT"] == value["TRACKS"] * value["TRACK_PITCH"], ["HEIGHT", "TRACKS", "TRACK_PITCH"],
             "the height must be a whole number of tracks")
     require(value["SITE_WIDTH"] > 0, ["SITE_WIDTH"], "a site needs a width")
@@ -155,6 +175,23 @@ def check(kit, lengths=None):
     require(value["PIN_TOP"] <= value["PC_RAIL_Y"] - half_rail, ["PIN_TOP", "PC_RAIL_Y"],
             "signal pins must stay below the PC rail band")
 
+    # Trunk tracks and pin landings
+    track, top_track = value["TRUNK_BOTTOM"], value["TRUNK_BOTTOM"] + (value["TRUNK_TRACKS"] - 1) * value["TRACK_PITCH"]
+    wire, landing = kit.um("Mn_a"), value["LANDING_WIDTH"]
+    require(value["TRUNK_TRACKS"] > 0, ["TRUNK_TRACKS"], "the router needs a track")
+    require(track - landing // 2 - value["PCB_RAIL_Y"] - half_rail >= kit.um("Mn_b"), ["TRUNK_BOTTOM", "PCB_RAIL_Y"],
+            "the lowest track must clear the PCB rail by Mn.b")
+    require(value["PC_RAIL_Y"] - half_rail - top_track - landing // 2 >= kit.um("Mn_b"),
+            ["TRUNK_BOTTOM", "TRUNK_TRACKS", "TRACK_PITCH", "PC_RAIL_Y"], "the highest track must clear the PC rail by Mn.b")
+    require(value["TRACK_PITCH"] - wire // 2 - landing // 2 >= kit.um("Mn_b"), ["TRACK_PITCH", "LANDING_WIDTH"],
+            "a landing must clear the trunk on the next track by Mn.b")
+    require(landing >= wire and value["LANDING_LENGTH"] * landing >= kit.nm2("Mn_d"),
+            ["LANDING_LENGTH", "LANDING_WIDTH"], "a landing must hold the least Metal2 area, Mn.d")
+    require(value["LANDING_SPACE"] >= kit.um("Mn_b"), ["LANDING_SPACE"], "a landing must keep Mn.b to other Metal2")
+    reach = kit.um("V1_a") // 2 + kit.um("V1_c1")
+    require(value["COLUMN_PITCH"] >= reach + kit.um("M1_b") + kit.um("Cnt_a") // 2, ["COLUMN_PITCH"],
+            "a Via1 landing must clear the Metal1 of the next column by M1.b")
+
     # Tap ties
     tie = kit.um("Cnt_a") // 2 + kit.um("Cnt_c")
     require(value["SUBSTRATE_TIE_Y"] - tie >= mirror, ["SUBSTRATE_TIE_Y"],
@@ -165,6 +202,12 @@ def check(kit, lengths=None):
             "the n-well tie must lie NW.e inside the n-well")
     require(value["WELL_TIE_Y"] + tie <= height - mirror, ["WELL_TIE_Y", "HEIGHT"],
             "the n-well tie must clear the flipped row's by Act.b")
+
+
+def tracks(lengths=None):
+    """Centre heights of the trunk tracks, lowest first."""
+    value = lengths or values()
+    return [value["TRUNK_BOTTOM"] + index * value["TRACK_PITCH"] for index in range(value["TRUNK_TRACKS"])]
 
 
 def cell_width(extent):

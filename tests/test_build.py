@@ -37,7 +37,7 @@ def run(root, *arguments, **environment):
 
 def test_views_of_every_cell(tmp_path):
     made = build.build(project(tmp_path))
-    assert set(made) == {"rc_tap_1", "rc_tginv0_1"}
+    assert set(made) == {"rc_tap_1", "rc_tginv0_1", "rc_tgo21ai_1"}
     for name, view in made.items():
         assert view.drawing.width % template.SITE_WIDTH == 0
         layout = db.Layout()
@@ -114,10 +114,13 @@ def resized(root, old, new):
 
 
 # The nMOS row ends at Gat.d below the lower gate pad, the pMOS row at
-# NW.c above the well edge, and 0.30 um holds one contact with Cnt.c.
+# NW.c above the well edge, 0.30 um holds one contact with Cnt.c, and a
+# narrower device down to Act.a is drawn as a dogbone.
 @pytest.mark.parametrize("old, new", [
     ("w=0.74u", "w=0.88u"), ("w=1.12u", "w=1.19u"),
     ("w=0.74u", "w=0.30u"), ("w=1.12u", "w=0.30u"),
+    ("w=0.74u", "w=0.295u"), ("w=1.12u", "w=0.295u"),
+    ("w=0.74u", "w=0.15u"), ("w=1.12u", "w=0.15u"),
 ])
 def test_width_inside_row(tmp_path, old, new):
     made = build.build(resized(project(tmp_path), old, new), ["rc_tap_1", "rc_tginv0_1"])
@@ -130,8 +133,8 @@ def test_width_inside_row(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("w=0.74u", "w=0.885u", "XMN is 0.885 um wide, more than the 0.88 um of the nmos row"),
     ("w=1.12u", "w=1.195u", "XMP is 1.195 um wide, more than the 1.19 um of the pmos row"),
-    ("w=0.74u", "w=0.295u", "XMN is 0.295 um wide, less than the 0.3 um"),
-    ("w=1.12u", "w=0.295u", "XMP is 0.295 um wide, less than the 0.3 um"),
+    ("w=0.74u", "w=0.145u", "XMN is 0.145 um wide, less than the 0.15 um of Act.a"),
+    ("w=1.12u", "w=0.145u", "XMP is 0.145 um wide, less than the 0.15 um of Act.a"),
     ("w=0.74u", "w=0.742u", "XMN: w=0.742u is not on the 5 nm grid"),
     # A bare 0.74 is 0.74 m, which once kept the build busy without end
     ("w=0.74u", "w=0.74", "XMN: w=0.74 has no unit"),

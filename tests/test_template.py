@@ -66,11 +66,11 @@ LIMITS = [
     ("NMOS_BOTTOM",      105,  100, "NMOS_BOTTOM = 100 nm leaves"),
     ("PMOS_TOP",        4935, 4940, "PMOS_TOP = 4940 nm, HEIGHT = 5040 nm"),
     ("NMOS_BOTTOM",     1080, 1085, "NMOS_BOTTOM = 1085 nm, LOWER_GATE_Y = 1600 nm, NWELL_BOTTOM = 2520 nm"),
-    ("PMOS_TOP",        3130, 3125, "PMOS_TOP = 3125 nm, UPPER_GATE_Y = 2300 nm, NWELL_BOTTOM = 2520 nm"),
+    ("PMOS_TOP",        3130, 3125, "PMOS_TOP = 3125 nm, UPPER_GATE_Y = 2610 nm, NWELL_BOTTOM = 2520 nm"),
     ("UPPER_GATE_Y",    2080, 2075, "LOWER_GATE_Y = 1600 nm, UPPER_GATE_Y = 2075 nm leaves no legal position: "
                                     "the two GatPoly pads"),
     ("PIN_BOTTOM",      1470, 1475, "PIN_BOTTOM = 1475 nm, LOWER_GATE_Y = 1600 nm"),
-    ("PIN_TOP",         2430, 2425, "PIN_TOP = 2425 nm, UPPER_GATE_Y = 2300 nm"),
+    ("PIN_TOP",         2740, 2735, "PIN_TOP = 2735 nm, UPPER_GATE_Y = 2610 nm"),
     ("PIN_BOTTOM",      1040, 1035, "PIN_BOTTOM = 1035 nm, PCB_RAIL_Y = 840 nm"),
     ("PIN_TOP",         4000, 4005, "PIN_TOP = 4005 nm, PC_RAIL_Y = 4200 nm"),
     ("SUBSTRATE_TIE_Y",  255,  250, "SUBSTRATE_TIE_Y = 250 nm leaves"),
@@ -94,11 +94,14 @@ def test_value_past_its_limit(kit, name, legal, past, message):
 
 # The GatPoly pads bind before the Metal1 pads in this kit, so M1.b is
 # widened on a copy of the kit to reach the Metal1 limit: 2 x 0.13 + 0.26.
+# The column pitch grows with it, to 0.145 + 0.26 + 0.08.
 def test_metal1_pads_past_their_limit(kit):
     copy = dataclasses.replace(kit, rules={**kit.rules, "M1_b": 0.26})
-    template.check(copy, moved(UPPER_GATE_Y=2120))
+    template.check(copy, moved(UPPER_GATE_Y=2120, COLUMN_PITCH=485))
     with pytest.raises(template.TemplateError, match="UPPER_GATE_Y = 2115 nm leaves no legal position: the two Metal1"):
-        template.check(copy, moved(UPPER_GATE_Y=2115))
+        template.check(copy, moved(UPPER_GATE_Y=2115, COLUMN_PITCH=485))
+    with pytest.raises(template.TemplateError, match="COLUMN_PITCH = 480 nm leaves no legal position: a Via1 landing"):
+        template.check(copy, moved(UPPER_GATE_Y=2120, COLUMN_PITCH=480))
 
 
 def test_build_stops_on_a_copy_of_the_template(tmp_path):
@@ -119,18 +122,27 @@ def test_build_stops_on_a_copy_of_the_template(tmp_path):
 # Contacts off their diffusion
 # ----------------------------------------------------------------------
 
-# A contact column moved by 50 nm once crashed the router in max().
-@pytest.mark.parametrize("offset, reason", [
-    (-5, "is not enclosed by any diffusion by Cnt.c"),
-    (-50, "is not enclosed by any diffusion by Cnt.c"),
-    (5, "lies closer than Cnt.f to a gate"),
-    (50, "lies closer than Cnt.f to a gate"),
+def _moved(drawing, layer, index, dx):
+    shapes = [shape for shape in drawing.shapes if shape.layer == layer]
+    shape = shapes[index]
+    box = (shape.box[0] + dx, shape.box[1], shape.box[2] + dx, shape.box[3])
+    drawing.shapes[drawing.shapes.index(shape)] = dataclasses.replace(shape, box=box)
+
+
+# The drawing's own check runs before any file is written.  The first
+# diffusion box of rc_tginv0_1 ends at its right contact column, and its
+# gate lies left of the right contacts.
+@pytest.mark.parametrize("layer, dx, reason", [
+    ("Activ", -5, "is not enclosed by any diffusion by Cnt.c"),
+    ("Activ", -50, "is not enclosed by any diffusion by Cnt.c"),
+    ("GatPoly", 190, "lies closer than Cnt.f to a gate"),
+    ("GatPoly", 250, "lies closer than Cnt.f to a gate"),
 ])
-def test_contact_off_its_diffusion(tmp_path, kit, offset, reason):
+def test_contact_off_its_diffusion(tmp_path, kit, layer, dx, reason):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     view = build.views(tmp_path, "rc_tginv0_1", kit)
-    placement = build.place.place(view.cell, view.subcircuit, kit)
-    first = dataclasses.replace(placement.contacts[0], x=placement.contacts[0].x + offset)
-    shifted = dataclasses.replace(placement, contacts=(first, *placement.contacts[1:]))
-    with pytest.raises(route.RouteError, match=f"the {first.row} contact of net {first.net} at x = .* {reason}"):
-        route.logic(view.cell, view.subcircuit, shifted, kit)
+    drawing = view.drawing
+    route.check(drawing, route._rules(kit), 300)
+    _moved(drawing, layer, 0, dx)
+    with pytest.raises(route.RouteError, match=f"the contact at x = .* {reason}"):
+        route.check(drawing, route._rules(kit), 300)

@@ -4,6 +4,8 @@
 
 description = "rc_tginv0_1 with its nets written in lower and upper case."
 
+columns = [["XMN", "XMP"]]
+
 [pins]
 A   = {direction = "input",  base = 0}
 A_N = {direction = "input",  base = 1}

@@ -1,0 +1,174 @@
+# ======================================================================
+# test_layout.py   placer and channel router on the layout cases
+# ======================================================================
+
+import pathlib
+import shutil
+
+import pytest
+
+from librampcell import build, cell, kit as kits, netlist, place, route, template
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load()
+
+
+def read(name):
+    folder = ROOT / "cells" if name.startswith("rc_") else CASES
+    return cell.read(folder / f"{name}.toml"), netlist.read(folder / f"{name}.spice")
+
+
+def drawn(kit, name):
+    described, schematic = read(name)
+    return route.logic(described, schematic, kit)
+
+
+def metal2(drawing):
+    return [shape.box for shape in drawing.on("Metal2")]
+
+
+def near(box, other, gap):
+    return box[0] - gap < other[2] and other[0] < box[2] + gap and box[1] - gap < other[3] and other[1] < box[3] + gap
+
+
+# ----------------------------------------------------------------------
+# Pin landings
+# ----------------------------------------------------------------------
+
+LAID = ["rc_tginv0_1", "rc_tgo21ai_1", "case_dff16", "case_dogleg", "case_alone", "case_gate_vss", "case_pcb_source"]
+
+
+@pytest.mark.parametrize("name", LAID)
+def test_every_pin_has_a_free_landing(kit, name):
+    described, _ = read(name)
+    drawing = drawn(kit, name)
+    landings = dict(drawing.landings)
+    signals = {pin.name for pin in described.pins.values() if pin.role == "signal"}
+    assert set(landings) == signals
+    tracks = template.tracks()
+    for net, box in landings.items():
+        assert box[2] - box[0] >= template.LANDING_LENGTH and box[3] - box[1] >= template.LANDING_WIDTH
+        assert (box[1] + box[3]) // 2 in tracks
+        assert 0 < box[0] and box[2] < drawing.width
+        assert not any(near(box, other, template.LANDING_SPACE) for other in metal2(drawing))
+        assert not any(near(box, other, template.LANDING_SPACE) for other_net, other in landings.items() if other_net != net)
+
+        # The pin's own Metal1 crosses the landing's track at its column
+        y = (box[1] + box[3]) // 2
+        assert any(shape.net == net and shape.pin and shape.box[0] >= box[0] and shape.box[2] <= box[2]
+                   and shape.box[1] <= y - 145 and shape.box[3] >= y + 145 for shape in drawing.on("Metal1"))
+
+
+@pytest.mark.parametrize("name", LAID)
+def test_trunks_sit_on_tracks_and_stay_obstructions(kit, name):
+    drawing = drawn(kit, name)
+    rails = {template.PC_RAIL_Y, template.PCB_RAIL_Y}
+    for shape in drawing.on("Metal2"):
+        middle = (shape.box[1] + shape.box[3]) // 2
+        if shape.pin:
+            assert middle in rails and shape.box[2] - shape.box[0] == drawing.width
+        elif shape.box[3] - shape.box[1] == 200:
+            assert middle in template.tracks()
+    described, schematic = read(name)
+    text = route_lef(kit, described, schematic, drawing)
+    trunks = [shape for shape in drawing.on("Metal2") if not shape.pin]
+    if trunks:
+        assert "OBS\n    LAYER Metal1 ;" in text and "    LAYER Metal2 ;" in text.split("OBS")[1]
+
+
+def route_lef(kit, described, schematic, drawing):
+    from librampcell import lef
+    return lef.write(described, schematic, drawing, kit)
+
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+
+def test_flip_flop_supply_reaches_its_rail_by_a_trunk(kit):
+    described, schematic = read("case_dff16")
+    router, found = route.routing(described, schematic, place.place(described, schematic, kit), kit)
+    assert set(router.phase) == {"PCB"}
+    assert found.trunks["PCB"][1] == template.tracks()[0]
+    drawing = route.draw(described, router, found)
+    x = found.trunks["PCB"][0][0]
+    assert (x - 100, template.PCB_RAIL_Y, x + 100, template.tracks()[0]) in metal2(drawing)
+
+
+def test_pcb_source_in_the_far_row(kit):
+    described, schematic = read("case_pcb_source")
+    router, found = route.routing(described, schematic, place.place(described, schematic, kit), kit)
+    assert set(router.phase) == {"PCB"} and found.trunks["PCB"][1] == template.tracks()[0]
+
+
+def test_crossed_drains_need_a_dogleg(kit, monkeypatch):
+    described, schematic = read("case_dogleg")
+    placement = place.place(described, schematic, kit)
+    assert placement.cost == 0
+    router, found = route.routing(described, schematic, placement, kit)
+    assert [net for _, net in router.jogs] == ["A"]
+    assert found.trunks["A~0"][1] != found.trunks["A~1"][1]
+    assert [column.kind for column in found.columns].count("jog") == 1
+
+    monkeypatch.setattr(route, "DOGLEG_LIMIT", 0)
+    with pytest.raises(route.Congestion, match="0 doglegs leave the vertical constraints in a loop"):
+        route.routing(described, schematic, placement, kit)
+
+
+def test_device_with_no_partner_gets_an_empty_slot(kit):
+    described, schematic = read("case_alone")
+    placement = place.place(described, schematic, kit)
+    alone = [slot for slot in placement.slots if slot.nmos is None]
+    assert [slot.pmos.device.name for slot in alone] == ["XP2"]
+    drawn(kit, "case_alone")
+
+
+def test_gate_tied_to_vss_reaches_the_rail(kit):
+    drawing = drawn(kit, "case_gate_vss")
+    straps = [shape for shape in drawing.on("Metal1") if shape.net == "VSS" and shape.box[1] == 0
+              and shape.box[3] >= template.LOWER_GATE_Y]
+    assert straps
+
+
+def test_too_dense_names_the_net(tmp_path):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    for suffix in (".spice", ".toml"):
+        shutil.copy(CASES / f"case_dense{suffix}", tmp_path / "cells")
+    with pytest.raises(build.BuildError, match=r"case_dense: net N\d finds no free Metal2 track among the 6 "
+                                               "between the rails in every one of the placements tried"):
+        build.build(tmp_path, ["case_dense"])
+    assert not (tmp_path / "build").exists()
+
+
+# ----------------------------------------------------------------------
+# Placer
+# ----------------------------------------------------------------------
+
+# The best order wins whichever way round the schematic lists the devices.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_complex_gate_needs_no_break(kit, reverse):
+    described, schematic = read("rc_tgo21ai_1")
+    if reverse:
+        schematic = netlist.Subcircuit(schematic.name, schematic.ports, tuple(reversed(schematic.devices)))
+    orders = place.orders(described, schematic, kit)
+    assert orders[0].cost == 0
+    assert [order.cost for order in orders] == sorted(order.cost for order in orders)
+
+
+def test_search_limit_fails_loudly(kit, monkeypatch):
+    described, schematic = read("rc_tgo21ai_1")
+    monkeypatch.setattr(place, "SEARCH_LIMIT", 1)
+    with pytest.raises(place.PlaceError, match="no order within 1 search steps"):
+        place.orders(described, schematic, kit)
+
+
+def test_pairs_by_gate_net():
+    described, schematic = read("rc_tgo21ai_1")
+    found = {(n.name if n else None, p.name if p else None) for n, p in place.pairs(described, schematic)}
+    assert found == {("XNB1", None), ("XNA1", None), ("XNA2", None),
+                     ("XCB1", "XPB1"), ("XCA1", "XPA1"), ("XCA2", "XPA2")}

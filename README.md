@@ -27,7 +27,9 @@ following table.
 
 `librampcell build` writes nothing if any named cell fails. `make cell
 CELL=NAME` remakes one cell's layout and then every model from the
-characterisations already in build/. `make update-views` copies the built LEF,
+characterisations already in build/. `make cases` builds the router's layout
+cases of tests/cases/layout/ into build/cases/ and runs signoff's drc and lvs
+on them with their own scratch configuration. `make update-views` copies the built LEF,
 Verilog and Liberty over the committed copies in lef/, verilog/ and lib/.
 `JOBS=N` sets the number of ngspice runs at a time (default 4).
 
