@@ -42,10 +42,26 @@ pair that switches together in opposite directions, and while a clock pin is
 high a base-0 input may only rise and a base-1 input only fall. Every allowed
 switch of one input or pair that changes an output is run at every slew and
 load, and each table entry is the slowest side state that the arc allows.
-Every run is one ngspice process with one thread in its own folder, with
-``seed=1``, Gear integration, ``reltol=1e-4`` and a greatest time step of one
-hundredth of the ramp, kept between 0.2 ps and 5 ps. ``-j`` sets how many
-runs go at once.
+Every other allowed switch is run at every slew with no load for the energy of
+the input pins, and a switch that changes an output is run at 0.1 ns as well
+for the pin capacitance alone. Every run is one ngspice process with one
+thread in its own folder, with ``seed=1``, Gear integration, ``reltol=1e-4``
+and a greatest time step of one hundredth of the ramp, kept between 0.2 ps and
+5 ps. ``-j`` sets how many runs go at once. A run lasts 4 ns past the end of
+the ramp, and an arc whose output has not come within 10% of the swing of its
+rail by then is run once more for 16 ns past the ramp.
+
+In a cell with several pairs, such as rc_tgo21ai_1 with A1, A2 and B1, more
+than one side state can allow the same edge of an arc. Such an arc is written
+as one timing group for each side state, with that state as its ``when``, and
+the internal power of its related pin is split in the same way. A single table
+of the slowest state would hide the spread, which for PC to Y of rc_tgo21ai_1
+at tt, 0.1 ns and 5 fF runs from 38 ps (every pair low) to 79 ps (B1 high, so
+that PC passes A1 and A2 in series), in a run on the schematic netlist. The
+energy of each edge is taken in the same state as its delay, so a rise and a
+fall of Y nearly cancel, as they do for rc_tginv0_1. An arc with one side
+state on each edge keeps one group with no condition. This holds for every
+arc of rc_tginv0_1 and for A1 and A2 to Y of rc_tgo21ai_1.
 
 2. Figures
 ==========
@@ -55,7 +71,8 @@ The figures are defined in the following table.
 ==========================  ====================================================
 Figure                      Definition
 ==========================  ====================================================
-Delay                       input 50% to output 50%, worst side state
+Delay                       input 50% to output 50%, slowest side state
+                            that the arc's condition allows
 Slew                        output 20% to 80%
 Disable delay               input 50% until the current through the driver
                             into the output, held at 0.1 VDD (from 0) or
@@ -68,8 +85,10 @@ Energy                      energy from VDD over the run, less VDD's leakage
 Leakage                     power from every source (VDD, VSS and each input)
                             in each static state, from an operating point
 Pin capacitance             charge through the pin's source over one edge,
-                            divided by VDD, the greatest over every allowed
-                            state and edge at 0.1 ns with no output load
+                            divided by VDD, the greatest over the allowed
+                            states and edges that move no output (every
+                            allowed one where none is quiet), at 0.1 ns with
+                            no output load
 Output capacitance          the same for a three-state output driven by a
                             source while its driver is off
 ==========================  ====================================================
@@ -77,6 +96,15 @@ Output capacitance          the same for a three-state output driven by a
 The Verilog path delays are the Liberty entries at 0.5 ns and 5 fF of the tt
 corner. A three-state path lists its six delays in the order 0-1, 1-0, 0-z,
 z-1, 1-z, z-0, and an edge with no table takes the nearest one of its arc.
+Where several arcs with conditions join the same pins, the path takes the
+greatest of their entries.
+
+A clocked output with a clamp, such as Y of rc_tgo21ai_1, is always driven. It
+has the function of its description in Liberty and Verilog
+(``PC & !(B1 & (A1 | A2))``), no three_state and no capacitance, and every arc
+to it is combinational. A pair can only make Y fall, because it may only switch its
+base-0 pin up while PC is high, so the Verilog path from a pair gives the rise
+the delay of the fall.
 
 3. What the arcs check counts
 =============================
@@ -119,25 +147,62 @@ from the kit's Liberty at the same slew and load.
 =====================================  ===========  ===========
 Figure                                 tt           ss
 =====================================  ===========  ===========
-PC to Y delay, rise / fall             34.2 / 34.8  49.7 / 49.8
-A to Y enable delay (z to 0)           51.7 ps      67.4 ps
-A to Y disable delay, 0-z / 1-z        19.9 / 38.0  17.4 / 61.4
+PC to Y delay, rise / fall             36.7 / 37.2  53.0 / 52.9
+A to Y enable delay (z to 0)           52.8 ps      68.8 ps
 Leakage, mean of four states           11.3 pW      112.5 pW
 Leakage, range of the states           1.3 to 23.8  1.5 to 247
 sg13g2_inv_1 delay, rise / fall        56.1 / 54.3  77.3 / 74.9
 sg13g2_inv_1 leakage                   63.0 pW      306.5 pW
 =====================================  ===========  ===========
 
-Delays are in ps and leakage in pW where no unit is given. The characterisation
-of the cell takes 68 ngspice runs and 8 to 11 s a corner on four workers
-in .ci/run.
+Delays are in ps and leakage in pW where no unit is given. The disable delays
+are in the Liberty files. The characterisation of the cell takes 48 ngspice
+runs and 7 to 9 s a corner on four workers.
 
-5. Second calculations
+5. rc_tgo21ai_1
+===============
+
+The figures of rc_tgo21ai_1 at 0.1 ns and 5 fF are listed in the following
+table, from ``make`` (``librampcell characterise -j 4``) with the layout of
+this release, beside the kit's sg13g2_o21ai_1, interpolated from the kit's
+Liberty at the same slew and load. A pair of rc_tgo21ai_1 can only make Y
+fall while PC is high, so its inputs have fall delays only. Where an arc has
+several side states the slowest is given.
+
+======================================  ===============  ===============
+Figure                                  tt               ss
+======================================  ===============  ===============
+Area                                    29.03 um2        29.03 um2
+PC to Y delay, rise / fall              86.9 / 80.3      122.1 / 109.6
+A1 / A2 / B1 to Y delay, fall           245 / 197 / 230  423 / 333 / 396
+A1 to Y energy (Liberty internal)       2.55 fJ          2.36 fJ
+PC to Y energy, rise plus fall          about 0          about 0
+Leakage, mean of 16 states              154.3 pW         735.9 pW
+sg13g2_o21ai_1 area                     9.07 um2         9.07 um2
+sg13g2_o21ai_1 A1 / A2 / B1 to Y,       125 / 118 / 68   175 / 162 / 91
+rise
+sg13g2_o21ai_1 A1 / A2 / B1 to Y,       93 / 82 / 72     135 / 120 / 104
+fall
+sg13g2_o21ai_1 A1 energy, rise plus     9.45 fJ          7.68 fJ
+fall
+sg13g2_o21ai_1 leakage                  126.6 pW         493.3 pW
+======================================  ===============  ===============
+
+Delays are in ps. The input delays of rc_tgo21ai_1 are those of an input that
+switches while PC is high, which a power-clocked design avoids, because its
+inputs settle before PC rises. In use the delay that matters is PC to Y. The
+energy that PC delivers to Y is not in Liberty, as for rc_tginv0_1. The
+characterisation takes 291 ngspice runs and 91 to 92 s a corner on four
+workers.
+
+6. Second calculations
 ======================
 
 Figures that the arcs check does not simulate again are compared with a second
 calculation by tests/test_characterise.py, at tt on the extracted
-rc_tginv0_1. The results are listed in the following table.
+rc_tginv0_1. The results are listed in the following table. The figures were
+taken on the layout of rc_tginv0_1 before the channel router, and the test
+holds the same bounds on the present layout in every CI run.
 
 ===============================  ==============  ==============================  =====
 Figure                           Characteriser   Second calculation              Bound
@@ -156,14 +221,16 @@ also delivers the charge of the A wiring and of the pMOS gate over the well
 (0.236 fJ of the 0.786 fJ), so the second calculation adds a run of the pair
 alone with Y held at 0.
 
-6. Open items
+7. Open items
 =============
 
-The arcs item ``rc_tginv0_1/ss/delay/A_N-Y~pos/fall`` fails and stands in
-signoff/pending with a reason that starts with "tool:". At 2.5 ns and 2 fF the
-check lets ngspice take steps of up to 517 ps on the 4.2 ns ramp and gets
-18.51 ps. The check's own deck, run again with a 5 ps step, gives 20.59 ps,
-and the table holds 20.6 ps. A test in tests/test_characterise.py holds the
+The arcs items ``rc_tginv0_1/ss/delay/A_N-Y~pos/fall`` and
+``rc_tginv0_1/tt/delay/A_N-Y~pos/fall`` fail and stand in signoff/pending
+with reasons that start with "tool:". At 2.5 ns the check lets ngspice take
+steps of up to 517 ps on the 4.2 ns ramp. At ss and 2 fF it gets 18.51 ps,
+where its own deck run again with a 5 ps step gives 20.59 ps and the table
+holds 20.6 ps (layout before the channel router). At tt and 5 fF it gets
+7.73 ps, where the same rerun gives 9.80 ps and the table holds 9.77 ps. A test in tests/test_characterise.py holds the
 characteriser's figure at that point to 0.5 ps when its step is cut by five.
 
 The setup of A and A_N against the rise of PC is not characterised yet, so the

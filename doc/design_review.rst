@@ -156,3 +156,67 @@ a cycle wrong when either output leaves its half of the swing, so an output
 stuck at 0 is wrong in every cycle. The floating 0 is not driven, so the row
 ``tg_driven_low`` does not apply to it, but the tg_trapezoid bench must tell
 driven levels from floating ones.
+
+3. Router and clamped gates
+===========================
+
+The findings of the review of the router, the flip-flop stage and the
+clamped gates that the channel router and rc_tgo21ai_1 answer are listed in
+the following table, by their numbers in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4.1
+     - The pMOS sources of a flip-flop master lie on PCB in the pMOS row,
+       and a Metal1 drop to the PCB rail below the nMOS row meets the VSS
+       contact of the same column, so every flip-flop would stop in the
+       router.
+     - high
+     - A phase terminal in the far row gets a trunk on the track next to its
+       rail (PCB on the lowest), joined to the rail by a Metal2 strap.
+     - The layout cases case_dff16 and case_pcb_source, built in
+       ``test_flip_flop_supply_reaches_its_rail_by_a_trunk`` and
+       ``test_pcb_source_in_the_far_row``. Their drc and lvs pass in
+       ``make cases`` (synthesiser report, section 3.1). Still open: drc and
+       lvs of rc_dff_1, pending until the flip-flop is built.
+   * - 4.2
+     - Pin landings on trunk heights sit half a pitch off the block's
+       Metal3 tracks, and a landing sized for one via is below the least
+       Metal2 area of 0.144 um2.
+     - high
+     - The router reserves a free Metal2 landing of 0.66 um by 0.22 um on a
+       track at every pin, 0.21 um from any other Metal2, and the block
+       script offsets its Metal1 and Metal3 tracks by 0.21 um.
+     - ``test_every_pin_has_a_free_landing`` on rc_tginv0_1, rc_tgo21ai_1
+       and every layout case. Not built yet: the block script and the
+       ``routed`` check (pending ``rampcell:routed``).
+   * - 5.2
+     - Two clamp devices of 0.15 um by 1.0 um in series leave the 0 of
+       rc_tgo21ai_1 too high at ss and 100 MHz with (B1, A1, A2) = (1, 1, 0).
+     - high
+     - The clamp network is sized on the schematic with pairs made by
+       rc_ninv_1 and an rc_ninv_1 load before the layout. Of the sizes run,
+       only 0.30 um by 0.3 um kept every flat-top 0 within 0.1 VDD at ss and
+       100 MHz (highest 0.045 VDD), and it is the size drawn.
+     - The clamp sizing study of rc_tgo21ai_1 (``python3
+       studies/tgo21ai_clamp/run.py``), then logic and arcs of rc_tgo21ai_1
+       at tt and ss. The study's levels for 0.15 um by 1.0 um and 0.5 um
+       (0.381 and 0.235 VDD at the start of the flat top) do not match the
+       review's 0.19 and 0.08 VDD. Not built yet: o21ai_vectors on the
+       extracted netlist (pending ``rampcell:spec:o21ai_wrong``).
+   * - 5.4
+     - A clamped output modelled as three-state expects a float that the
+       clamp never leaves.
+     - high
+     - rc_tgo21ai_1 is modelled as Y = PC & !(B1 & (A1 | A2)), always
+       driven.
+     - A scratch ``--only logic`` run of that model on the schematic, then
+       logic, liberty and arcs of rc_tgo21ai_1 at tt and ss. rc_tginv0_1
+       keeps its three-state model until its clamp is added.

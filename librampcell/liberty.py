@@ -108,6 +108,8 @@ ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 def _timing(arc, related, sense):
     lines = ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
              f"        timing_type : {arc['type']};"]
+    if arc.get("when"):
+        lines.append(f'        when : "{arc["when"]}";')
     for name in ORDER:
         if name in arc["tables"]:
             values = arc["tables"][name]
@@ -118,6 +120,8 @@ def _timing(arc, related, sense):
 
 def _power(entry):
     lines = ["      internal_power () {", f'        related_pin : "{entry["related"]}";']
+    if entry.get("when"):
+        lines.append(f'        when : "{entry["when"]}";')
     for name in ("rise_power", "fall_power"):
         if name in entry:
             lines += _table(name, "energy_5x5", entry[name], 8)

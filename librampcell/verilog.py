@@ -28,22 +28,31 @@ def _pick(choices):
 
 
 def path_delays(data, output):
-    """(related pin, delays) of each path to output: two for a driven path, six for a three-state one."""
+    """(related pin, delays) of each path to output: two for a driven path, six for a three-state one.
+
+    Arcs that differ only in their condition give one path with the
+    greatest of their delays.
+    """
     found = {}
     for arc in data["arcs"]:
         if arc["output"] != output:
             continue
         for related in (arc["related"], arc["partner"]):
-            if related:
-                found.setdefault(related, {})[arc["type"]] = {name: _entry(table) for name, table in arc["tables"].items()}
+            if not related:
+                continue
+            delays = found.setdefault(related, {}).setdefault(arc["type"], {})
+            for name, table in arc["tables"].items():
+                delays[name] = max(delays.get(name, _entry(table)), _entry(table))
+
+    # An edge that no arc shows takes the nearest table of its path
     paths = []
     for related, kinds in found.items():
         driven = kinds.get("combinational", {})
         if set(kinds) == {"combinational"}:
-            paths.append((related, (driven["cell_rise"], driven["cell_fall"])))
+            paths.append((related, (_pick([(driven, "cell_rise"), (driven, "cell_fall")]),
+                                    _pick([(driven, "cell_fall"), (driven, "cell_rise")]))))
             continue
 
-        # An edge that no arc shows takes the nearest table of its path
         enable, disable = kinds.get("three_state_enable", {}), kinds.get("three_state_disable", {})
         to_high = [(enable, "cell_rise"), (enable, "cell_fall"), (disable, "cell_fall"), (disable, "cell_rise")]
         to_low = [(enable, "cell_fall"), (enable, "cell_rise"), (disable, "cell_rise"), (disable, "cell_fall")]

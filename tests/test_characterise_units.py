@@ -4,6 +4,7 @@
 
 import itertools
 import json
+import math
 import pathlib
 import re
 import shutil
@@ -12,7 +13,7 @@ import pytest
 
 from librampcell import build, characterise, liberty, netlist, verilog
 from librampcell import cell as cells
-from librampcell.characterise import decks, events, run
+from librampcell.characterise import decks, events, measure, run
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -119,6 +120,80 @@ def test_quiet_clock_edges():
 
 
 # ----------------------------------------------------------------------
+# Events and runs of the clocked OR-AND-invert
+# ----------------------------------------------------------------------
+
+PAIRS = ("A1", "A2", "B1")
+
+
+def o21ai():
+    return cells.read(CELLS / "rc_tgo21ai_1.toml")
+
+
+def fake_setup(name):
+    ports = netlist.read(CELLS / f"{name}.spice").ports
+    return decks.Setup(name, ports, pathlib.Path("cell.spice"), pathlib.Path("models.lib"), "mos_tt", 1.2, 25)
+
+
+def parse_when(text):
+    return {term.lstrip("!"): int(not term.startswith("!")) for term in text.split(" & ")}
+
+
+def test_groups_of_o21ai():
+    assert [group.pins for group in events.groups(o21ai())] == [
+        ("A1", "A1_N"), ("A2", "A2_N"), ("B1", "B1_N"), ("PC",)]
+    assert len(list(events.states(o21ai()))) == 16
+
+
+def test_events_of_o21ai():
+    found = events.events(o21ai())
+    count = {group: sum(event.group.primary == group for event in found) for group in (*PAIRS, "PC")}
+    assert count == {"A1": 1, "A2": 1, "B1": 3, "PC": 10}
+    assert {event.kind for event in found} == {"combinational"}
+    for event in found:
+        if event.group.primary == "PC":
+            assert event.output_edge == event.edge
+        else:
+            assert (event.edge, event.output_edge, dict(event.side)["PC"]) == ("rise", "fall", 1)
+
+
+# Every pair moves both ways while PC is low, and only up while it is high
+@pytest.mark.parametrize("pair", PAIRS)
+def test_pair_moves_only_up_while_clock_high(pair):
+    cell, group = o21ai(), events.Group(pair, f"{pair}_N")
+    moves = [(state["PC"], edge) for state, moved, edge, _, _ in events.switches(cell) if moved == group]
+    assert sorted(moves) == sorted([(0, "rise")] * 4 + [(0, "fall")] * 4 + [(1, "rise")] * 4)
+
+
+def test_quiet_switches_of_o21ai():
+    found = events.quiet(o21ai())
+    assert len(list(events.switches(o21ai()))) == 52
+    assert {group: sum(moved.primary == group for moved, _, _ in found) for group in (*PAIRS, "PC")} == {
+        "A1": 11, "A2": 11, "B1": 9, "PC": 6}
+
+
+@pytest.mark.parametrize("name, count", [("rc_tginv0_1", {"arc": 15, "disable": 10, "pin": 15, "off": 4, "leakage": 4}),
+                                         ("rc_tgo21ai_1", {"arc": 75, "pin": 200, "leakage": 16})])
+def test_number_of_runs(name, count):
+    cell = cells.read(CELLS / f"{name}.toml")
+    found = characterise.jobs(cell, fake_setup(name))
+    kinds = [key[0] for key, _ in found]
+    assert {kind: kinds.count(kind) for kind in set(kinds)} == count
+
+
+# A switch that moves Y is run at the pin slew alone, and a quiet one at every slew
+def test_pin_runs_of_switches_that_move_the_output():
+    found = characterise.jobs(o21ai(), fake_setup("rc_tgo21ai_1"))
+    slews, pin_index = {}, decks.SLEWS_NS.index(decks.PIN_SLEW)
+    for (kind, *key), _ in found:
+        if kind == "pin":
+            group, edge, side, index, quiet = key
+            slews.setdefault((group, edge, side, quiet), []).append(index)
+    assert {tuple(indices) for (*_, quiet), indices in slews.items() if not quiet} == {(pin_index,)}
+    assert {tuple(indices) for (*_, quiet), indices in slews.items() if quiet} == {tuple(range(len(decks.SLEWS_NS)))}
+    assert sum(not quiet for *_, quiet in slews) == 15
+
+# ----------------------------------------------------------------------
 # Timing sense
 # ----------------------------------------------------------------------
 
@@ -158,7 +233,7 @@ def test_three_state_sense(kind, pairs, sense):
 
 
 # ----------------------------------------------------------------------
-# Worst of two side states
+# Side states of one arc
 # ----------------------------------------------------------------------
 
 GATE = """
@@ -183,6 +258,8 @@ A_RISE = [events.Event(events.Group("A"), "rise", side, "Y", 1, 0)
           for side in ((("B", 0), ("C", 1), ("D", 0)), (("B", 1), ("C", 0), ("D", 0)))]
 D_RISE = [events.Event(events.Group("D"), "rise", side, "Y", 1, Z)
           for side in ((("A", 0), ("B", 0), ("C", 0)), (("A", 0), ("B", 1), ("C", 0)))]
+WHEN   = {A_RISE[0].side: "!B & C & !D", A_RISE[1].side: "B & !C & !D",
+          D_RISE[0].side: "!A & !B & !C", D_RISE[1].side: "!A & B & !C"}
 
 WORST  = 0.03
 ORDERS = pytest.mark.parametrize("pair", [(0.01, WORST), (WORST, 0.01)], ids=["worst last", "worst first"])
@@ -192,23 +269,57 @@ def gate():
     return cells.parse(GATE, "gate")
 
 
-@ORDERS
-def test_worst_side_state_of_an_arc(pair):
-    found = [(("arc", event, slew), [{"delay": delay + 10 * slew + load, "slew": 0.05, "energy": 0.001}
-                                     for load in LOADS])
-             for event, delay in zip(A_RISE, pair) for slew in SLEWS]
-    (entry,) = characterise.tables(gate(), found)["arcs"]
-    assert entry["type"] == "combinational" and entry["related"] == "A"
-    assert entry["tables"]["cell_fall"] == [[WORST + 10 * slew + load for load in LOADS] for slew in SLEWS]
+def arc_runs(pair, energy=0.001):
+    return [(("arc", event, slew), [{"delay": delay + 10 * slew + load, "slew": 0.05, "energy": energy}
+                                    for load in LOADS])
+            for event, delay in zip(A_RISE, pair) for slew in SLEWS]
 
 
 @ORDERS
-def test_worst_side_state_of_a_disable(pair):
+def test_side_states_of_an_edge_split_an_arc(pair):
+    found = characterise.tables(gate(), arc_runs(pair))["arcs"]
+    assert [entry["when"] for entry in found] == ["!B & C & !D", "B & !C & !D"]
+    for entry, event, delay in zip(found, A_RISE, pair):
+        assert entry["type"] == "combinational" and entry["sense"] == "negative_unate"
+        assert entry["when"] == WHEN[event.side]
+        assert entry["tables"]["cell_fall"] == [[delay + 10 * slew + load for load in LOADS] for slew in SLEWS]
+
+
+@ORDERS
+def test_side_states_of_a_disable_split_it(pair):
     found = [(("disable", event, slew), [{"delay": delay + slew, "slew": 0.05}])
              for event, delay in zip(D_RISE, pair) for slew in SLEWS]
+    arcs = characterise.tables(gate(), found)["arcs"]
+    assert [entry["when"] for entry in arcs] == ["!A & !B & !C", "!A & B & !C"]
+    assert {entry["type"] for entry in arcs} == {"three_state_disable"}
+    assert {entry["when"]: entry["tables"]["cell_fall"] for entry in arcs} == {
+        WHEN[event.side]: [delay + slew for slew in SLEWS] for event, delay in zip(D_RISE, pair)}
+
+
+# One side state on each edge is no reason to split, even if the edges differ
+def test_one_side_state_on_each_edge_keeps_one_arc():
+    rising = events.Event(events.Group("D"), "rise", (("A", 0), ("B", 0), ("C", 0)), "Y", 0, Z)
+    found = [(("disable", event, slew), [{"delay": 0.02, "slew": 0.05}]) for event in (rising, D_RISE[0])
+             for slew in SLEWS]
     (entry,) = characterise.tables(gate(), found)["arcs"]
-    assert entry["type"] == "three_state_disable"
-    assert entry["tables"]["cell_fall"] == [WORST + slew for slew in SLEWS]
+    assert "when" not in entry and set(entry["tables"]) == {"cell_rise", "rise_transition", "cell_fall",
+                                                           "fall_transition"}
+
+
+def test_energy_follows_the_side_state():
+    found = [(("arc", event, slew), [{"delay": 0.02, "slew": 0.05, "energy": energy} for _ in LOADS])
+             for event, energy in zip(A_RISE, (0.004, -0.002)) for slew in SLEWS]
+    power = characterise.tables(gate(), found)["power"]
+    assert [(entry["when"], entry["fall_power"][0][0]) for entry in power] == [("!B & C & !D", 0.004),
+                                                                               ("B & !C & !D", -0.002)]
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, None, "0.02", True])
+def test_garbled_delay_fails(garbled):
+    found = arc_runs((0.01, 0.02))
+    found[-1][1][0]["delay"] = garbled
+    with pytest.raises(measure.MeasureError, match="delay 0"):
+        characterise.tables(gate(), found)
 
 
 @ORDERS
@@ -217,6 +328,29 @@ def test_greatest_pin_capacitance(pair):
               [{"capacitance": {"A": capacitance}, "energy": 0.0}])
              for event, capacitance in zip(A_RISE, pair)]
     assert characterise.tables(gate(), found)["capacitance"] == {"A": WORST}
+
+
+# A switch that moves the output carries Miller charge, so a quiet switch
+# sets the capacitance whichever is larger and in either order.
+@pytest.mark.parametrize("calm, moving", [(0.002, 0.004), (0.004, 0.002)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_capacitance_from_quiet_switches(calm, moving, reverse):
+    quiet = [(("B", 0), ("C", 0), ("D", 0)), A_RISE[0].side]
+    found = [(("pin", events.Group("A"), "rise", quiet[0], slew, True), [{"capacitance": {"A": calm}, "energy": 0.0}])
+             for slew in SLEWS]
+    found.append((("pin", events.Group("A"), "rise", quiet[1], PIN_INDEX, False),
+                  [{"capacitance": {"A": moving}, "energy": 0.0}]))
+    if reverse:
+        found.reverse()
+    assert characterise.tables(gate(), found)["capacitance"] == {"A": calm}
+
+
+@ORDERS
+def test_worst_quiet_energy_of_a_pin(pair):
+    quiet = [(("B", 0), ("C", 0), ("D", 0)), (("B", 0), ("C", 0), ("D", 1))]
+    found = [(("pin", events.Group("A"), "rise", side, slew, True), [{"capacitance": {"A": 0.001}, "energy": energy}])
+             for side, energy in zip(quiet, pair) for slew in SLEWS]
+    assert characterise.tables(gate(), found)["input_power"] == {"A": {"rise_power": [WORST] * len(SLEWS)}}
 
 
 # ----------------------------------------------------------------------
@@ -298,6 +432,76 @@ def test_liberty_tap_has_no_timing():
     assert "cell (rc_tap_1)" in text and "timing" not in text
 
 
+def o21ai_characterisation(corner="tt"):
+    return json.loads((CASES / f"rc_tgo21ai_1.{corner}.json").read_text())
+
+
+def o21ai_group(corner="tt"):
+    cell, subcircuit = described("rc_tgo21ai_1")
+    return liberty.cell_group(cell, subcircuit, 31.45, o21ai_characterisation(corner))
+
+
+TIMING = re.compile(r'timing \(\) \{\s+related_pin : "(\w+)";\s+timing_sense : (\w+);\s+timing_type : (\w+);'
+                    r'(?:\s+when : "([^"]+)";)?')
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_liberty_arcs_of_o21ai(corner):
+    found = TIMING.findall(o21ai_group(corner))
+    count = {}
+    for related, sense, kind, _ in found:
+        count[related, sense, kind] = count.get((related, sense, kind), 0) + 1
+    assert count == {
+        ("A1", "negative_unate", "combinational"): 1, ("A1_N", "positive_unate", "combinational"): 1,
+        ("A2", "negative_unate", "combinational"): 1, ("A2_N", "positive_unate", "combinational"): 1,
+        ("B1", "negative_unate", "combinational"): 3, ("B1_N", "positive_unate", "combinational"): 3,
+        ("PC", "positive_unate", "combinational"): 5}
+    assert all(bool(when) == related.startswith(("B1", "PC")) for related, _, _, when in found)
+
+
+# Each condition is one legal state in which the related pair moves Y
+def test_liberty_conditions_move_the_output():
+    cell = o21ai()
+    pin = cell.pins["Y"]
+    for related, _, _, when in TIMING.findall(o21ai_group()):
+        if not when:
+            continue
+        state = parse_when(when)
+        group = next(group for group in events.groups(cell) if related in group.pins)
+        assert set(state) == set(cell.pins) - {"Y", "VDD", "VSS"} - set(group.pins)
+        assert all(state[pair] != state[f"{pair}_N"] for pair in PAIRS if pair in state)
+        before, after = dict(state), dict(state)
+        before.update(group.levels(0))
+        after.update(group.levels(1))
+        assert events.output_value(pin, before) != events.output_value(pin, after)
+
+
+def test_liberty_energy_of_o21ai_follows_conditions():
+    text = o21ai_group()
+    timing = [when for related, _, _, when in TIMING.findall(text) if related in ("PC", "B1") and when]
+    power = re.findall(r'internal_power \(\) \{\s+related_pin : "(\w+)";\s+when : "([^"]+)";', text)
+    assert sorted(when for _, when in power) == sorted(timing)
+    assert text.count('related_pin : "A1";') == 2
+
+
+def test_liberty_driven_output_of_o21ai():
+    pins = pin_groups(o21ai_group())
+    assert set(pins) == {"A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "PC", "Y"}
+    assert '      function : "PC & !(B1 & (A1 | A2))";\n' in pins["Y"]
+    assert "three_state" not in pins["Y"] and "capacitance" not in pins["Y"]
+    assert all("      capacitance : " in group for name, group in pins.items() if name != "Y")
+    assert "      clock : true;\n" in pins["PC"]
+
+
+def test_liberty_leakage_of_o21ai():
+    data, text = o21ai_characterisation(), o21ai_group()
+    states = re.findall(r'leakage_power \(\) \{\s+when : "([^"]+)";\s+value : (\S+);', text)
+    assert len({when for when, _ in states}) == 16
+    assert all(all(parse_when(when)[pair] != parse_when(when)[f"{pair}_N"] for pair in PAIRS) for when, _ in states)
+    mean = float(re.search(r"cell_leakage_power : (\S+);", text).group(1))
+    assert mean == pytest.approx(sum(state["value"] for state in data["leakage"]) / 16, rel=1e-4)
+
+
 # ----------------------------------------------------------------------
 # Verilog
 # ----------------------------------------------------------------------
@@ -347,6 +551,49 @@ def test_verilog_without_data_has_no_specify():
     assert "module rc_tginv0_1" in text and "specify" not in text
 
 
+def o21ai_model(data=None):
+    cell, subcircuit = described("rc_tgo21ai_1")
+    return verilog.write(cell, subcircuit, data or o21ai_characterisation())
+
+
+def entries(data, related, name):
+    return [entry["tables"][name][SLEW][LOAD] for entry in data["arcs"] if entry["related"] == related]
+
+
+def test_verilog_paths_of_o21ai():
+    data, found = o21ai_characterisation(), paths(o21ai_model())
+    assert set(found) == {"A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "PC"}
+    assert found["PC"] == (f"{max(entries(data, 'PC', 'cell_rise')):.3f}", f"{max(entries(data, 'PC', 'cell_fall')):.3f}")
+    for pair in PAIRS:
+        slowest = f"{max(entries(data, pair, 'cell_fall')):.3f}"
+        assert found[pair] == found[f"{pair}_N"] == (slowest, slowest)
+
+
+# A path takes the slowest of the conditional arcs, in whichever order they come
+@ORDERS
+def test_verilog_slowest_conditional_arc(pair):
+    data = o21ai_characterisation()
+    clock = [entry for entry in data["arcs"] if entry["related"] == "PC"][:2]
+    for entry, delay in zip(clock, pair):
+        entry["tables"]["cell_rise"][SLEW][LOAD] = delay
+    for entry in [entry for entry in data["arcs"] if entry["related"] == "PC"][2:]:
+        entry["tables"]["cell_rise"][SLEW][LOAD] = 0.0
+    assert paths(o21ai_model(data))["PC"][0] == f"{WORST:.3f}"
+
+
+def test_verilog_function_of_o21ai():
+    assert "  assign Y = (PC & ~(B1 & (A1 | A2)));\n" in o21ai_model()
+
+
+def test_verilog_arc_without_delay_fails():
+    data = o21ai_characterisation()
+    for entry in data["arcs"]:
+        if entry["related"] == "A1":
+            entry["tables"] = {"fall_transition": entry["tables"]["fall_transition"]}
+    with pytest.raises(KeyError, match="no table for a path delay"):
+        o21ai_model(data)
+
+
 # ----------------------------------------------------------------------
 # Models of a scratch project
 # ----------------------------------------------------------------------
@@ -355,7 +602,7 @@ LIBRARIES = ("rampcell_tt_1p20V_25C", "rampcell_ss_1p08V_125C")
 
 
 def characterised(tmp_path):
-    """A scratch project, built, with the committed characterisations of rc_tginv0_1."""
+    """A scratch project, built, with the committed characterisations."""
     shutil.copytree(CELLS, tmp_path / "cells")
     build.build(tmp_path)
     folder = tmp_path / "build" / "characterise"
@@ -369,14 +616,16 @@ def test_models_of_every_cell(tmp_path):
     root = characterised(tmp_path)
     build.models(root)
 
-    for name in ("rc_tap_1", "rc_tginv0_1"):
+    for name in ("rc_tap_1", "rc_tginv0_1", "rc_tgo21ai_1"):
         assert f"module {name}" in (root / "build" / "verilog" / f"{name}.v").read_text()
-    assert "specify" in (root / "build" / "verilog" / "rc_tginv0_1.v").read_text()
+    for name in ("rc_tginv0_1", "rc_tgo21ai_1"):
+        assert "specify" in (root / "build" / "verilog" / f"{name}.v").read_text()
 
     for corner, library in zip(("tt", "ss"), LIBRARIES):
         text = (root / "build" / "lib" / f"{library}.lib").read_text()
-        assert "cell (rc_tap_1)" in text and "cell (rc_tginv0_1)" in text
+        assert "cell (rc_tap_1)" in text and "cell (rc_tginv0_1)" in text and "cell (rc_tgo21ai_1)" in text
         assert "timing ()" in text.split("cell (rc_tginv0_1)")[1]
+        assert 'when : "' in text.split("cell (rc_tgo21ai_1)")[1]
         assert f"capacitance : {characterisation(corner)['capacitance']['A']:.5g};" in text
 
 
@@ -401,6 +650,79 @@ def test_models_refuse_foreign_characterisation(tmp_path, damage):
     path.write_text(damage(characterisation()))
     with pytest.raises(build.BuildError, match=r"rc_tginv0_1\.tt\.json"):
         build.models(root)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+DECK = """* cell arc
+.control
+alter cload = 1e-12
+tran 0.0002n 4.13333n 0 0.0002n
+wrdata load0.txt v(y)
+alter cload = 2e-12
+tran 0.0002n 4.13333n 0 0.0002n
+wrdata load1.txt v(y)
+.endc
+"""
+
+
+def test_lengthened_deck():
+    longer = decks.lengthened(DECK, 12.0)
+    assert longer.count("tran 0.0002n 16.1333n 0 0.0002n\n") == 2
+    assert longer.replace("16.1333n", "4.13333n") == DECK
+
+
+@pytest.fixture
+def ngspice_stand_in(tmp_path, monkeypatch):
+    """No ngspice: every run succeeds and the decks are kept in order."""
+    (tmp_path / "kit" / "libs.tech" / "ngspice").mkdir(parents=True)
+    (tmp_path / "kit" / "libs.tech" / "ngspice" / ".spiceinit").write_text("")
+    decks_run = []
+
+    def simulate(command, cwd, **options):
+        decks_run.append((pathlib.Path(cwd) / "deck.sp").read_text())
+        return run.subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(run.subprocess, "run", simulate)
+    return tmp_path / "kit", decks_run
+
+
+def settling_after(runs):
+    calls = []
+
+    def figures(folder):
+        calls.append(folder)
+        if len(calls) <= runs:
+            raise measure.Unsettled("ends at 0.12, more than 0.108 from 0")
+        return [{"delay": 0.5}]
+    return figures
+
+
+@pytest.mark.parametrize("again, runs, count", [(True, 0, 1), (True, 1, 2), (False, 0, 1)])
+def test_unsettled_arc_runs_again_once(tmp_path, ngspice_stand_in, again, runs, count):
+    kit_root, decks_run = ngspice_stand_in
+    job = run.Job("arc", DECK, ["load0.txt"], settling_after(runs), settle_again=again)
+    assert run.execute(job, tmp_path / "arc", kit_root) == [{"delay": 0.5}]
+    assert len(decks_run) == count
+    if count == 2:
+        assert decks_run[1] == decks.lengthened(DECK, decks.SETTLE_NS * (decks.LONGER - 1))
+
+
+@pytest.mark.parametrize("again, runs", [(True, 2), (False, 1)])
+def test_arc_unsettled_twice_fails(tmp_path, ngspice_stand_in, again, runs):
+    kit_root, decks_run = ngspice_stand_in
+    job = run.Job("arc", DECK, ["load0.txt"], settling_after(runs), settle_again=again)
+    with pytest.raises(run.CharacteriseError, match="ends at 0.12"):
+        run.execute(job, tmp_path / "arc", kit_root)
+    assert len(decks_run) == runs
+
+
+def test_only_arc_runs_settle_again():
+    cell = cells.read(CELLS / "rc_tginv0_1.toml")
+    found = characterise.jobs(cell, fake_setup("rc_tginv0_1"))
+    assert {key[0] for key, job in found if job.settle_again} == {"arc"}
 
 
 def test_runs_never_share_a_folder(tmp_path):

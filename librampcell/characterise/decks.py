@@ -4,6 +4,7 @@
 
 import dataclasses
 import pathlib
+import re
 
 # ----------------------------------------------------------------------
 # Index and stimulus
@@ -17,6 +18,7 @@ PIN_SLEW   = 0.1        # ns, for pin capacitance and input-pin energy
 SLEW_SHARE = 0.6        # the 20% to 80% part of a straight ramp
 START_NS   = 0.1        # edge start
 SETTLE_NS  = 4.0        # after the edge ends
+LONGER     = 4          # times the settle, for the second run of an unsettled arc
 PROBE      = 0.1        # share of the swing kept on a disabled output
 
 
@@ -89,3 +91,10 @@ def saved(setup, inputs, extra=()):
 def transient(slew_ns, output_name, vectors):
     return [f"tran {step_ns(slew_ns):.6g}n {stop_ns(slew_ns):.6g}n 0 {step_ns(slew_ns):.6g}n",
             f"wrdata {output_name} {' '.join(vectors)}", "destroy all"]
+
+
+def lengthened(text, extra_ns):
+    """The same deck with every transient extra_ns longer."""
+    def longer(match):
+        return f"{match.group(1)}{float(match.group(2)) + extra_ns:.6g}n"
+    return re.sub(r"^(tran \S+ )(\S+)n", longer, text, flags=re.MULTILINE)

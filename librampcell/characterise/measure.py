@@ -12,6 +12,10 @@ class MeasureError(Exception):
     pass
 
 
+class Unsettled(MeasureError):
+    pass
+
+
 # ----------------------------------------------------------------------
 # ngspice output
 # ----------------------------------------------------------------------
@@ -106,7 +110,7 @@ def transition(times, values, swing, edge, low=0.2, high=0.8):
 def settled(times, values, level, tolerance):
     """The last value must lie within tolerance of level."""
     if abs(values[-1] - level) > tolerance:
-        raise MeasureError(f"ends at {values[-1]:.4g}, more than {tolerance:.3g} from {level:.4g}")
+        raise Unsettled(f"ends at {values[-1]:.4g}, more than {tolerance:.3g} from {level:.4g}")
 
 
 # ----------------------------------------------------------------------

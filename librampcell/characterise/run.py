@@ -29,6 +29,7 @@ class Job:
     text: str
     files: list
     measure: object     # folder -> figures
+    settle_again: bool = False
 
 
 # ----------------------------------------------------------------------
@@ -80,7 +81,13 @@ def _supply_energy(setup, wave):
 # ----------------------------------------------------------------------
 
 def arc_job(setup, cell, event, slew_index):
-    """Delay, slew and energy of one event at one slew over every load."""
+    """Delay, slew and energy of one event at one slew over every load.
+
+    A run whose output has not settled is repeated once with a settle
+    LONGER times as long. The clamp of rc_tgo21ai_1 leaves Y at 0.095 V
+    after the usual settle at ss, 20 ps and 20 fF on the schematic, close
+    to the 0.108 V bound, and extracted wiring can take it past.
+    """
     slew = decks.SLEWS_NS[slew_index]
     output = event.output.lower()
     lines = _sources(setup, cell, event.start, event.group.pins, slew)
@@ -110,7 +117,7 @@ def arc_job(setup, cell, event, slew_index):
         return found
 
     return Job(f"{_tag(event)}-s{slew_index}", decks.deck(setup, f"{_tag(event)} slew {slew:g} ns", lines, control),
-               files, figures)
+               files, figures, settle_again=True)
 
 
 def disable_job(setup, cell, event, slew_index):
@@ -219,7 +226,17 @@ def environment(kit_root):
 
 
 def execute(job, folder, kit_root):
-    """One ngspice process in its own folder."""
+    """One ngspice process in its own folder, and one more with a longer settle if the job allows it."""
+    try:
+        return _simulate(job, folder, kit_root)
+    except measure.Unsettled as failure:
+        if not job.settle_again:
+            raise CharacteriseError(f"{folder}: {failure}") from None
+    longer = decks.lengthened(job.text, decks.SETTLE_NS * (decks.LONGER - 1))
+    return execute(dataclasses.replace(job, text=longer, settle_again=False), folder, kit_root)
+
+
+def _simulate(job, folder, kit_root):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -239,6 +256,8 @@ def execute(job, folder, kit_root):
         raise CharacteriseError(f"{folder}: ngspice says {error.group(0).strip()!r}")
     try:
         return job.measure(folder)
+    except measure.Unsettled:
+        raise
     except measure.MeasureError as failure:
         raise CharacteriseError(f"{folder}: {failure}") from None
 
