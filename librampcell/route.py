@@ -214,7 +214,7 @@ def diffusion(found, row, index, least):
 class Routing:
     columns: list
     pieces: list
-    tracks: dict
+    landings: dict
     trunks: dict
     straps: list
     width: int
@@ -809,7 +809,7 @@ def draw(cell, router, found):
         drawing.add("Metal2", *box)
 
     # Pin labels on their landings
-    for net, (index, box) in sorted(found.tracks.items()):
+    for net, (index, box) in sorted(found.landings.items()):
         drawing.labels.append(gds.Label("Metal1", net, columns[index].x, (box[1] + box[3]) // 2))
         drawing.landings.append((net, box))
     check(drawing, rules, least)
@@ -831,8 +831,7 @@ def check(drawing, rules, least):
                              f"y = {(bottom + top) // 2} nm is not enclosed by any diffusion by Cnt.c")
         for other in poly:
             if other.box[1] < top and bottom < other.box[3] and \
-                    min(abs(other.box[0] - right), abs(left - other.box[2])) < rules["Cnt_f"] and \
-                    not (other.box[2] <= left - rules["Cnt_f"] or other.box[0] >= right + rules["Cnt_f"]):
+                    other.box[0] < right + rules["Cnt_f"] and left - rules["Cnt_f"] < other.box[2]:
                 raise RouteError(f"{drawing.name}: the contact at x = {(left + right) // 2} nm, "
                                  f"y = {(bottom + top) // 2} nm lies closer than Cnt.f to a gate")
 
