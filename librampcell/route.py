@@ -103,21 +103,25 @@ def columns(placement):
     return found
 
 
-def space(before, after, rules, least):
-    """Least centre distance of two neighbouring columns."""
-    pitch = template.COLUMN_PITCH
+def device_space(before, after, rules, least):
+    """Least centre distance of two neighbouring columns that their diffusion, contacts and gates allow."""
     if before.kind == "contact" and after.kind == "contact":
-        return max(pitch, rules["Cnt_a"] + 2 * rules["Cnt_c"] + rules["Act_b"])
+        return rules["Cnt_a"] + 2 * rules["Cnt_c"] + rules["Act_b"]
+    needed = rules["M1_a"] + rules["M1_b"]
     gate = before if before.kind == "gate" else after if after.kind == "gate" else None
     if gate is None or (before.kind != "contact" and after.kind != "contact"):
-        return pitch
-    needed = 0
+        return needed
     for _, device in gate.gates():
         # A device narrower than one contact is a dogbone, whose contact
         # square must clear the gate by Gat.d.
         to_gate = rules["Cnt_c"] + rules["Gat_d"] if _width(device) < least else rules["Cnt_f"]
         needed = max(needed, rules["Cnt_a"] // 2 + to_gate + _length(device) // 2)
-    return max(pitch, -(-needed // 5) * 5)
+    return needed
+
+
+def space(before, after, rules, least):
+    """Centre distance of two neighbouring columns before the router closes them up."""
+    return max(template.COLUMN_PITCH, -(-device_space(before, after, rules, least) // 5) * 5)
 
 
 def margin(column, rules):
@@ -168,7 +172,6 @@ class Piece:
 @dataclasses.dataclass
 class Geometry:
     rules: dict
-    least: int
 
     @property
     def reach(self):
@@ -225,7 +228,7 @@ class _Router:
         self.cell, self.kit = cell, kit
         self.rules = _rules(kit)
         self.least = self.rules["Cnt_a"] + 2 * self.rules["Cnt_c"]
-        self.geometry = Geometry(self.rules, self.least)
+        self.geometry = Geometry(self.rules)
         self.roles = {pin.name: pin.role for pin in cell.pins.values()}
         self.found = columns(placement)
         for index, net in sorted(jogs, reverse=True):
@@ -581,7 +584,7 @@ class _Router:
         rules, shapes = self.rules, self.shapes(pieces, landings)
         found = []
         for index in range(1, len(self.found)):
-            least = self.device_space(index)
+            least = device_space(self.found[index - 1], self.found[index], rules, self.least)
             for half, low, high, net, landing in shapes[index - 1]:
                 for other_half, other_low, other_high, other_net, other_landing in shapes[index]:
                     if landing is not None and landing == other_landing and net == other_net:
@@ -616,21 +619,6 @@ class _Router:
         self.width = full[1]
         self.refresh()
         return pieces, landings
-
-    def device_space(self, index):
-        """Least distance that diffusion, contacts and gates alone allow between two columns."""
-        before, after = self.found[index - 1], self.found[index]
-        rules = self.rules
-        if before.kind == "contact" and after.kind == "contact":
-            return rules["Cnt_a"] + 2 * rules["Cnt_c"] + rules["Act_b"]
-        gate = before if before.kind == "gate" else after if after.kind == "gate" else None
-        if gate is None or (before.kind != "contact" and after.kind != "contact"):
-            return rules["M1_a"] + rules["M1_b"]
-        needed = rules["M1_a"] + rules["M1_b"]
-        for _, device in gate.gates():
-            to_gate = rules["Cnt_c"] + rules["Gat_d"] if _width(device) < self.least else rules["Cnt_f"]
-            needed = max(needed, rules["Cnt_a"] // 2 + to_gate + _length(device) // 2)
-        return needed
 
     def refresh(self):
         """Trunk spans from the columns' present x."""
