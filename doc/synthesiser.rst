@@ -25,8 +25,11 @@ cell.py        reads the description and matches its pins to the ports
 place.py       pairs each nMOS with a pMOS on its gate net and orders the
                pairs into Euler chains, nMOS below and pMOS above
 route.py       Metal2 trunks by the left-edge rule, Metal1 verticals, gate
-               pads, Via1 drops to the rails and pin landings, then the
-               drawing of rails, wells, diffusion, gates and contacts
+               pads, Via1 drops to the rails, pin landings and the closing
+               up of columns
+draw.py        rails, well, diffusion, gates, contacts, Metal1, vias and
+               Metal2 of a routed cell, and the check of every contact
+tap.py         the n-well and substrate tie cell
 gds.py         GDS with pins, labels and the placement boundary
 lef.py         cell abstracts and the RampSite site
 verilog.py     behavioural model with three-state outputs

@@ -8,7 +8,7 @@ import pathlib
 
 from . import cell as cells
 from . import characterise as characterisation
-from . import gds, kit as kits, lef, liberty, netlist, place, route, template, verilog
+from . import draw, gds, kit as kits, lef, liberty, netlist, place, route, tap, template, verilog
 from .characterise import events
 
 ERRORS = (kits.KitError, template.TemplateError, netlist.NetlistError, cells.CellError, place.PlaceError,
@@ -50,9 +50,9 @@ def views(root, name, kit, folder="cells"):
     if cell.kind == "tap":
         if subcircuit.devices:
             raise BuildError(f"{spice}: a tap holds no device")
-        drawing = route.tap(cell, kit)
+        drawing = tap.tap(cell, kit)
     else:
-        drawing = route.logic(cell, subcircuit, kit)
+        drawing = draw.logic(cell, subcircuit, kit)
     return Views(cell, subcircuit, drawing, lef.write(cell, subcircuit, drawing, kit), verilog.write(cell, subcircuit))
 
 

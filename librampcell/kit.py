@@ -83,15 +83,19 @@ class Kit:
             raise KitError(f"{self._file('rules')}: no numeric rule {name}")
         return self.rules[name]
 
+    @property
+    def grid(self):
+        """The manufacturing grid in nm."""
+        return round(self.rule("grid") * 1000)
+
     def um(self, name):
         if name in AREA_RULES:
             raise KitError(f"{name} is an area; read it with nm2")
         value = self.rule(name)
-        grid = round(self.rules["grid"] * 1000)
         nm = round(value * 1000)
-        if abs(value * 1000 - nm) > 1e-6 or nm % grid:
+        if abs(value * 1000 - nm) > 1e-6 or nm % self.grid:
             raise KitError(f"{self._file('rules')}: {name} = {value} um "
-                           f"is not on the {grid} nm grid")
+                           f"is not on the {self.grid} nm grid")
         return nm
 
     def nm2(self, name):

@@ -63,7 +63,7 @@ def _nm(value, name, key, grid):
 
 def check_sizes(cell, subcircuit, kit):
     """Every device must fit its diffusion row, before any geometry is drawn."""
-    grid = round(kit.rule("grid") * 1000)
+    grid = kit.grid
     least, rows = kit.um("Act_a"), template.rows(kit)
     for device in subcircuit.devices:
         name = f"{cell.name}: {device.name}"

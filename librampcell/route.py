@@ -6,7 +6,7 @@ import collections
 import copy
 import dataclasses
 
-from . import gds, place, template
+from . import place, template
 
 
 class RouteError(Exception):
@@ -21,40 +21,23 @@ class Congestion(RouteError):
 DOGLEG_LIMIT = 8
 
 
-def _rules(kit):
+def rule_values(kit):
+    """Rule values in nm (areas in nm2), and the kit's grid."""
     names = ("Act_a", "Act_b", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_f", "M1_a",
              "M1_b", "M1_c1", "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "NW_c", "pSD_b", "pSD_c", "pSD_c1", "pSD_i")
-    rules = {name: kit.um(name) for name in names}
-    rules["M1_d"] = kit.nm2("M1_d")
-    return rules
+    found = {name: kit.um(name) for name in names}
+    found["M1_d"] = kit.nm2("M1_d")
+    found["Mn_d"] = kit.nm2("Mn_d")
+    found["grid"] = kit.grid
+    return found
 
 
-# ----------------------------------------------------------------------
-# Frame common to every cell
-# ----------------------------------------------------------------------
-
-def frame(drawing, cell, rules):
-    width, half = drawing.width, template.SUPPLY_RAIL_WIDTH // 2
-    for pin in cell.supplies():
-        y = template.HEIGHT if pin.role == "power" else 0
-        drawing.add("Metal1", 0, y - half, width, y + half, pin.name, pin=True)
-        drawing.labels.append(gds.Label("Metal1", pin.name, width // 2, y))
-
-    for pin in cell.pins.values():
-        if pin.role == "clock":
-            if pin.name not in template.CLOCK_RAILS:
-                raise RouteError(f"{cell.name}: clock pin {pin.name} has no rail in the template")
-            y, half_rail = template.CLOCK_RAILS[pin.name], template.CLOCK_RAIL_WIDTH // 2
-            drawing.add("Metal2", 0, y - half_rail, width, y + half_rail, pin.name, pin=True)
-            drawing.labels.append(gds.Label("Metal2", pin.name, width // 2, y))
-
-    # The well runs past both sides by NW.c, so that p-diffusion at the
-    # cell edge stays enclosed, and it is continuous across abutment.
-    overhang = rules["NW_c"]
-    drawing.add("NWell", -overhang, template.NWELL_BOTTOM, width + overhang, template.HEIGHT)
+def snap(length, grid):
+    """The least multiple of grid that is not below length."""
+    return -(-length // grid) * grid
 
 
-def _cuts(low, high, size, space):
+def cuts(low, high, size, space):
     """Centres of as many cuts as fit in [low, high], spread about the middle."""
     count = (high - low + space) // (size + space)
     if count < 1:
@@ -80,11 +63,11 @@ class Column:
         return [(row, gate) for row, gate in (("n", self.n), ("p", self.p)) if gate]
 
 
-def _width(gate):
+def width_nm(gate):
     return round(gate.device.width * 1000)
 
 
-def _length(gate):
+def length_nm(gate):
     return round(gate.device.length * 1000)
 
 
@@ -114,14 +97,14 @@ def device_space(before, after, rules, least):
     for _, device in gate.gates():
         # A device narrower than one contact is a dogbone, whose contact
         # square must clear the gate by Gat.d.
-        to_gate = rules["Cnt_c"] + rules["Gat_d"] if _width(device) < least else rules["Cnt_f"]
-        needed = max(needed, rules["Cnt_a"] // 2 + to_gate + _length(device) // 2)
+        to_gate = rules["Cnt_c"] + rules["Gat_d"] if width_nm(device) < least else rules["Cnt_f"]
+        needed = max(needed, rules["Cnt_a"] // 2 + to_gate + length_nm(device) // 2)
     return needed
 
 
 def space(before, after, rules, least):
     """Centre distance of two neighbouring columns before the router closes them up."""
-    return max(template.COLUMN_PITCH, -(-device_space(before, after, rules, least) // 5) * 5)
+    return max(template.COLUMN_PITCH, snap(device_space(before, after, rules, least), rules["grid"]))
 
 
 def margin(column, rules):
@@ -133,7 +116,7 @@ def margin(column, rules):
     diffusion = rules["Cnt_a"] // 2 + rules["Cnt_c"]
     diffusion += rules["pSD_c"] if column is not None and column.kind == "contact" and column.p else -(-rules["Act_b"] // 2)
     metal = rules["V1_a"] // 2 + rules["V1_c1"] + -(-rules["M1_b"] // 2)
-    return -(-max(diffusion, metal) // 5) * 5
+    return snap(max(diffusion, metal), rules["grid"])
 
 
 def position(found, rules, least, spaces=None):
@@ -187,11 +170,11 @@ class Geometry:
         return self.rules["Cnt_a"] // 2 + self.rules["M1_c1"]
 
 
-def _strap(kit_rules, low, high):
+def _strap(rules, low, high):
     """Contact centres on a diffusion from low to high, and the Metal1 that covers them."""
-    contact = kit_rules["Cnt_a"]
-    centres = _cuts(low + kit_rules["Cnt_c"], high - kit_rules["Cnt_c"], contact, kit_rules["Cnt_b"])
-    return centres, (centres[0] - contact // 2 - kit_rules["M1_c1"], centres[-1] + contact // 2 + kit_rules["M1_c1"])
+    contact = rules["Cnt_a"]
+    centres = cuts(low + rules["Cnt_c"], high - rules["Cnt_c"], contact, rules["Cnt_b"])
+    return centres, (centres[0] - contact // 2 - rules["M1_c1"], centres[-1] + contact // 2 + rules["M1_c1"])
 
 
 def neighbour(found, index, step):
@@ -204,7 +187,7 @@ def neighbour(found, index, step):
 
 def diffusion(found, row, index, least):
     """Bottom and top of the diffusion under a contact column, from the devices on either side."""
-    widths = [max(_width(gate), least) for column in (neighbour(found, index, -1), neighbour(found, index, 1))
+    widths = [max(width_nm(gate), least) for column in (neighbour(found, index, -1), neighbour(found, index, 1))
               if column is not None and column.kind == "gate" for gate in [getattr(column, row)] if gate]
     return place.row_span(row, max(widths))
 
@@ -223,10 +206,10 @@ class Routing:
     width: int
 
 
-class _Router:
+class Router:
     def __init__(self, cell, subcircuit, kit, placement, jogs):
-        self.cell, self.kit = cell, kit
-        self.rules = _rules(kit)
+        self.cell = cell
+        self.rules = rule_values(kit)
         self.least = self.rules["Cnt_a"] + 2 * self.rules["Cnt_c"]
         self.geometry = Geometry(self.rules)
         self.roles = {pin.name: pin.role for pin in cell.pins.values()}
@@ -241,6 +224,13 @@ class _Router:
         self.width = template.cell_width(position(self.found, self.rules, self.least))
         self.tracks = template.tracks()
 
+        # Filled in as the routing goes on
+        self.straps = []
+        self.trunk_nets = set()
+        self.phase = {}
+        self.trunks = {}
+        self.routed = []
+
     # Pieces -----------------------------------------------------------
 
     def role(self, net):
@@ -248,7 +238,6 @@ class _Router:
 
     def pieces(self):
         rules, geometry = self.rules, self.geometry
-        self.straps = []
         found = []
         for index, column in enumerate(self.found):
             if column.kind == "contact":
@@ -358,7 +347,6 @@ class _Router:
             if self.role(piece.net) in ("signal", "internal"):
                 columns_of[piece.key].add(piece.column)
         self.trunk_nets = {key for key, found in columns_of.items() if len(found) > 1 or "~" in key}
-        self.phase = {}
         for piece in pieces:
             if self.role(piece.net) in ("power", "ground", "clock"):
                 track = self.rail(piece, pieces)
@@ -460,9 +448,9 @@ class _Router:
             if piece.place == "jog":
                 mates = [other for other in pieces if other.column == piece.column]
                 piece.low, piece.high = min(other.low for other in mates), max(other.high for other in mates)
-        self.check(pieces)
+        self.check_spacing(pieces)
 
-    def check(self, pieces):
+    def check_spacing(self, pieces):
         gap = self.rules["M1_b"]
         for piece in pieces:
             for other in pieces:
@@ -523,7 +511,7 @@ class _Router:
                     if y - geometry.side < low or y + geometry.side > high:
                         continue
                     stretch = max(0, piece.low - (y - geometry.side)) + max(0, y + geometry.side - piece.high)
-                    for shift in range(geometry.side, length - geometry.side + 1, 5):
+                    for shift in range(geometry.side, length - geometry.side + 1, rules["grid"]):
                         box = (x - shift, y - half, x - shift + length, y + half)
                         if box[0] < edge or box[2] > self.width - edge:
                             continue
@@ -538,7 +526,7 @@ class _Router:
             piece.low, piece.high = min(piece.low, y - geometry.side), max(piece.high, y + geometry.side)
             boxes.append(box)
             found[pin.name] = (piece.column, box)
-        self.check(pieces)
+        self.check_spacing(pieces)
         return found
 
     def grow(self, pieces, landings):
@@ -549,7 +537,7 @@ class _Router:
                 piece.low = min(piece.low, max(low, template.PIN_BOTTOM))
                 piece.high = max(piece.high, min(high, template.PIN_TOP))
         least = -(-self.rules["M1_d"] // self.rules["M1_a"])
-        least = -(-least // 5) * 5
+        least = snap(least, self.rules["grid"])
         for piece in pieces:
             if piece.high - piece.low >= least:
                 continue
@@ -560,7 +548,7 @@ class _Router:
             if piece.high - piece.low < least:
                 raise Congestion(f"{self.cell.name}: Metal1 of {piece.net} at x = {self.found[piece.column].x} nm "
                                  "has no room for the least area, M1.d")
-        self.check(pieces)
+        self.check_spacing(pieces)
 
     # Compaction -------------------------------------------------------
 
@@ -594,7 +582,7 @@ class _Router:
                     if landing is not None and other_landing is not None and \
                             abs(landing - other_landing) < rules["V1_a"] + rules["V1_b"]:
                         least = max(least, rules["V1_a"] + rules["V1_b"])
-            found.append(-(-least // 5) * 5)
+            found.append(snap(least, rules["grid"]))
         return found
 
     def compact(self, pieces, landings, base):
@@ -637,9 +625,9 @@ class _Router:
     def ends(self, left, right):
         """Ends of a trunk from its first to its last via, long enough for the least Metal2 area."""
         left, right = left - self.geometry.side, right + self.geometry.side
-        short = -(-self.kit.nm2("Mn_d") // self.rules["Mn_a"]) - (right - left)
+        short = -(-self.rules["Mn_d"] // self.rules["Mn_a"]) - (right - left)
         if short > 0:
-            grow = -(-short // 10) * 5
+            grow = snap(-(-short // 2), self.rules["grid"])
             left, right = left - grow, right + grow
         return left, right
 
@@ -703,7 +691,7 @@ def _cycle(constraints):
 def routing(cell, subcircuit, placement, kit):
     jogs = []
     for _ in range(DOGLEG_LIMIT + 1):
-        router = _Router(cell, subcircuit, kit, placement, jogs)
+        router = Router(cell, subcircuit, kit, placement, jogs)
         found = router.route()
         if isinstance(found, Routing):
             return router, found
@@ -715,166 +703,3 @@ def routing(cell, subcircuit, placement, kit):
 def _original(router, index):
     """The index a column of the router will have once every jog before it is taken out again."""
     return index - sum(1 for column in router.found[:index] if column.kind == "jog")
-
-
-# ----------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------
-
-def draw(cell, router, found):
-    rules, geometry = router.rules, router.geometry
-    drawing = gds.Drawing(cell.name, found.width)
-    frame(drawing, cell, rules)
-    columns, least = found.columns, router.least
-    half_contact = rules["Cnt_a"] // 2 + rules["Cnt_c"]
-
-    # Diffusion
-    for index, column in enumerate(columns):
-        if column.kind != "gate":
-            continue
-        left, right = neighbour(columns, index, -1).x, neighbour(columns, index, 1).x
-        for row, gate in column.gates():
-            bottom, top = place.row_span(row, _width(gate))
-            if _width(gate) >= least:
-                drawing.add("Activ", left - half_contact, bottom, right + half_contact, top)
-                continue
-            drawing.add("Activ", left, bottom, right, top)
-            bottom, top = place.row_span(row, least)
-            for x in (left, right):
-                drawing.add("Activ", x - half_contact, bottom, x + half_contact, top)
-    if any(column.p for column in columns if column.kind == "gate"):
-        top = template.PMOS_TOP + max(rules["pSD_c"], rules["pSD_i"])
-        drawing.add("pSD", 0, template.NWELL_BOTTOM, found.width, top)
-
-    # Diffusion contacts
-    cut = rules["Cnt_a"] // 2
-    for row, index, centres in found.straps:
-        x = columns[index].x
-        for y in centres:
-            drawing.add("Cont", x - cut, y - cut, x + cut, y + cut)
-
-    # Gates and their pads
-    pads = {(piece.column, piece.place): piece.pad for piece in found.pieces if piece.pad is not None}
-    poly = rules["Cnt_a"] // 2 + rules["Cnt_d"]
-    for index, column in enumerate(columns):
-        if column.kind != "gate":
-            continue
-        x = column.x
-        for row, gate in column.gates():
-            pad = pads.get((index, "gate"), pads.get((index, f"gate-{row}")))
-            bottom, top = place.row_span(row, _width(gate))
-            half = _length(gate) // 2
-            if row == "n":
-                drawing.add("GatPoly", x - half, bottom - rules["Gat_c"], x + half, pad + poly)
-            else:
-                drawing.add("GatPoly", x - half, pad - poly, x + half, top + rules["Gat_c"])
-            width = max(poly, half)
-            drawing.add("GatPoly", x - width, pad - poly, x + width, pad + poly)
-            drawing.add("Cont", x - cut, pad - cut, x + cut, pad + cut)
-
-    # Metal1 verticals, Via1 landings and the bridges between landings
-    landings = collections.defaultdict(list)
-    wire = rules["M1_a"] // 2
-    for piece in found.pieces:
-        x = columns[piece.column].x
-        signal = router.role(piece.net) == "signal"
-        drawing.add("Metal1", x - wire, piece.low, x + wire, piece.high, piece.net, pin=signal)
-        for y in sorted(set(piece.vias)):
-            drawing.add("Metal1", x - geometry.side, y - geometry.reach, x + geometry.side, y + geometry.reach,
-                        piece.net, pin=signal)
-            via = rules["V1_a"] // 2
-            drawing.add("Via1", x - via, y - via, x + via, y + via)
-            landings[piece.net, y].append(x)
-    for (net, y), xs in landings.items():
-        xs = sorted(set(xs))
-        for left, right in zip(xs, xs[1:]):
-            if right - left - 2 * geometry.side < rules["M1_b"]:
-                drawing.add("Metal1", left, y - geometry.reach, right, y + geometry.reach, net,
-                            pin=router.role(net) == "signal")
-
-    # Metal2 trunks and the straps of far phase terminals
-    for box in router.metal2()[sum(pin.role == "clock" for pin in cell.pins.values()):]:
-        drawing.add("Metal2", *box)
-
-    # Pin labels on their landings
-    for net, (index, box) in sorted(found.landings.items()):
-        drawing.labels.append(gds.Label("Metal1", net, columns[index].x, (box[1] + box[3]) // 2))
-        drawing.landings.append((net, box))
-    check(drawing, rules, least)
-    return drawing
-
-
-def check(drawing, rules, least):
-    """Every diffusion contact lies inside one diffusion box by Cnt.c, and clear of every gate."""
-    activ, poly = drawing.on("Activ"), drawing.on("GatPoly")
-    enclosure = rules["Cnt_c"]
-    for shape in drawing.on("Cont"):
-        left, bottom, right, top = shape.box
-        if not any(other.box[0] <= left - enclosure and other.box[2] >= right + enclosure and
-                   other.box[1] <= bottom - enclosure and other.box[3] >= top + enclosure for other in activ):
-            if any(other.box[0] <= left and right <= other.box[2] and other.box[1] <= bottom and top <= other.box[3]
-                   for other in poly):
-                continue
-            raise RouteError(f"{drawing.name}: the contact at x = {(left + right) // 2} nm, "
-                             f"y = {(bottom + top) // 2} nm is not enclosed by any diffusion by Cnt.c")
-        for other in poly:
-            if other.box[1] < top and bottom < other.box[3] and \
-                    other.box[0] < right + rules["Cnt_f"] and left - rules["Cnt_f"] < other.box[2]:
-                raise RouteError(f"{drawing.name}: the contact at x = {(left + right) // 2} nm, "
-                                 f"y = {(bottom + top) // 2} nm lies closer than Cnt.f to a gate")
-
-
-# ----------------------------------------------------------------------
-# Logic cells
-# ----------------------------------------------------------------------
-
-def logic(cell, subcircuit, kit):
-    """The drawing of a logic cell, from the first placement that routes."""
-    first = None
-    for placement in place.orders(cell, subcircuit, kit):
-        try:
-            router, found = routing(cell, subcircuit, placement, kit)
-        except Congestion as error:
-            first = first or error
-            continue
-        return draw(cell, router, found)
-    raise RouteError(f"{first} in every one of the placements tried")
-
-
-# ----------------------------------------------------------------------
-# Tap cell
-# ----------------------------------------------------------------------
-
-TAP_SITES = 2
-
-
-def tap(cell, kit):
-    rules = _rules(kit)
-    width = TAP_SITES * template.SITE_WIDTH
-    drawing = gds.Drawing(cell.name, width)
-    frame(drawing, cell, rules)
-    contact, enclosure = rules["Cnt_a"], rules["Cnt_c"]
-    left, right = rules["Act_b"], width - rules["Act_b"]
-    half = contact // 2 + enclosure
-
-    for pin in cell.supplies():
-        well = pin.role == "power"
-        y = template.WELL_TIE_Y if well else template.SUBSTRATE_TIE_Y
-        drawing.add("Activ", left, y - half, right, y + half)
-        if not well:
-            # The implant keeps half of pSD.b from the bottom edge, so that
-            # taps in the flipped row below never leave a sliver of pSD
-            # between them, and reaches up far enough for pSD.k.
-            margin = rules["pSD_c1"]
-            bottom, span = -(-rules["pSD_b"] // 10) * 5, right - left + 2 * margin
-            top = max(y + half + margin, bottom + -(-kit.nm2("pSD_k") // span // 5) * 5 + 5)
-            drawing.add("pSD", left - margin, bottom, right + margin, top)
-        centres = _cuts(left + enclosure, right - enclosure, contact, rules["Cnt_b"])
-        for x in centres:
-            drawing.add("Cont", x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2)
-        strap = (centres[0] - contact // 2, centres[-1] + contact // 2)
-        if well:
-            drawing.add("Metal1", *strap[:1], y - contact // 2 - rules["M1_c1"], strap[1], template.HEIGHT, pin.name, pin=True)
-        else:
-            drawing.add("Metal1", strap[0], 0, strap[1], y + contact // 2 + rules["M1_c1"], pin.name, pin=True)
-    return drawing

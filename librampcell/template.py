@@ -130,7 +130,7 @@ def check(kit, lengths=None):
             raise TemplateError(f"template value {given} leaves no legal position: {reason}")
 
     # Grid and site
-    grid = round(kit.rule("grid") * 1000)
+    grid = kit.grid
     for name, length in value.items():
         require(name in counts or length % grid == 0, [name], f"off the {grid} nm grid")
     require(value["HEIGHT"] == value["TRACKS"] * value["TRACK_PITCH"], ["HEIGHT", "TRACKS", "TRACK_PITCH"],

@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from librampcell import build, cell, kit as kits, netlist, place, route, template
+from librampcell import build, cell, draw, kit as kits, netlist, place, route, template
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
@@ -25,7 +25,7 @@ def read(name):
 
 def drawn(kit, name):
     described, schematic = read(name)
-    return route.logic(described, schematic, kit)
+    return draw.logic(described, schematic, kit)
 
 
 def metal2(drawing):
@@ -95,7 +95,7 @@ def test_flip_flop_supply_reaches_its_rail_by_a_trunk(kit):
     router, found = route.routing(described, schematic, place.place(described, schematic, kit), kit)
     assert set(router.phase) == {"PCB"}
     assert found.trunks["PCB"][1] == template.tracks()[0]
-    drawing = route.draw(described, router, found)
+    drawing = draw.draw(described, router, found)
     x = found.trunks["PCB"][0][0]
     assert (x - 100, template.PCB_RAIL_Y, x + 100, template.tracks()[0]) in metal2(drawing)
 

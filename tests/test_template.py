@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from librampcell import build, kit as kits, route, template
+from librampcell import build, draw, kit as kits, route, template
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -142,7 +142,7 @@ def test_contact_off_its_diffusion(tmp_path, kit, layer, dx, reason):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     view = build.views(tmp_path, "rc_tginv0_1", kit)
     drawing = view.drawing
-    route.check(drawing, route._rules(kit), 300)
+    draw.check_contacts(drawing, route.rule_values(kit))
     _moved(drawing, layer, 0, dx)
     with pytest.raises(route.RouteError, match=f"the contact at x = .* {reason}"):
-        route.check(drawing, route._rules(kit), 300)
+        draw.check_contacts(drawing, route.rule_values(kit))
