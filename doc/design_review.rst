@@ -2,27 +2,33 @@
 Design review
 =============
 
-Before any design work, concrete failing cases were worked through the plan
-of the library. A second reading of the plan later added three cases. This
+Before any design work, the librampcell architecture was searched for
+concrete failing cases, and the librampcell design review lists what was
+found. A second reading of the architecture later added three cases. This
 document keeps the result: each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is
 not built yet says what it waits for and gives its row in signoff/pending.
+Findings are numbered within the sections of this document, and the origin
+of each one says where it was found.
 
-1. First review
-===============
+1. First round
+==============
 
-The findings of the first review are listed in the following table.
+The findings of the first round of the librampcell design review (its
+section 2) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 27 30
+   :widths: 5 12 27 7 24 25
 
    * - No.
+     - Origin
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 2.1
+   * - 1.1
+     - librampcell design review, section 2.1
      - Energy and leakage drawn through PC and PCB. A Liberty energy counted
        from every source, PC included, can fall outside the factor of 1.35
        that ``arcs`` allows if ``arcs`` counts the supplies only.
@@ -34,7 +40,8 @@ The findings of the first review are listed in the following table.
        characterisation showed that ``arcs`` counts energy from VDD and VSS
        only and leakage from every source (characterisation report,
        section 3). The energy and leakage items pass at both corners.
-   * - 2.2
+   * - 1.2
+     - librampcell design review, section 2.2
      - One precharge key for every cell names a PC pin that rc_tginv1_1
        lacks, and lets base-1 inputs rise during evaluation.
      - high
@@ -43,19 +50,22 @@ The findings of the first review are listed in the following table.
      - The logic items of rc_tginv0_1 at tt and ss, which pass with
        ``legal = "A ^ A_N"`` and ``precharge = "!PC"``. The other clocked
        cells are pending.
-   * - 2.3
+   * - 1.3
+     - librampcell design review, section 2.3
      - Flip-flop data as a complete-inverse pair: D_N is base-1 and rises
        while the master evaluates.
      - high
      - Flip-flops take logic-inverse pairs, both base-0.
      - Not built yet: dff_sequence and the logic of rc_dff_1 (pending
        ``rampcell:spec:sequence_rc_dff_1`` and the rc_dff_1 rows).
-   * - 2.4
+   * - 1.4
+     - librampcell design review, section 2.4
      - A single-rail RESET_B cannot switch on the other side's nMOS network.
      - high
      - Reset, set, enable and scan controls are logic-inverse pairs.
      - Not built yet: the logic of rc_dfr_1, rc_dfs_1 and rc_sdfr_1 (pending).
-   * - 2.5
+   * - 1.5
+     - librampcell design review, section 2.5
      - A fault patch that no build carries into the layout is not caught,
        and a whole-flow build for each fault overruns CI.
      - high
@@ -65,7 +75,8 @@ The findings of the first review are listed in the following table.
        ``pc_rail_on_vdd`` (caught by lvs), the test
        ``test_port_with_no_device_is_a_pin_alone``, and the time of the
        faults check in the signoff output that ``.ci/run`` prints.
-   * - 2.6
+   * - 1.6
+     - librampcell design review, section 2.6
      - Liberty files with one name in build/ and another in lib/ leave
        ``rebuilt`` with no pair.
      - medium
@@ -73,13 +84,15 @@ The findings of the first review are listed in the following table.
        ``rampcell_ss_1p08V_125C.lib``.
      - The rebuilt items, which compare both characterised Liberty files
        with the committed ones.
-   * - 2.7
+   * - 1.7
+     - librampcell design review, section 2.7
      - The NP domino at ss and 10 MHz, where floating nodes leak fastest.
      - medium
      - The row stays at 10 MHz. A miss is answered by a clamp, never by a
        change of frequency.
      - Not built yet: np_domino_sine at tt and ss (pending).
-   * - 2.8
+   * - 1.8
+     - librampcell design review, section 2.8
      - Flip-flop constraint searches of some 38,000 transients overrun the
        CI budget.
      - medium
@@ -87,24 +100,27 @@ The findings of the first review are listed in the following table.
        transients in one ngspice process.
      - Not built yet: the characterisation time of rc_sdfr_1 at ss.
 
-2. Second review
-================
+2. Second reading
+=================
 
-Three more cases came from a second reading of the plan. Each was checked by
-the shortest simulation that could show it, except the second, which needs a
-flip-flop. Figures below are from ``signoff run signoff/rampcell.toml`` on
-the extracted rc_tginv0_1 at tt and ss, unless a schematic run is named.
+Three more cases came from a second reading of the librampcell architecture.
+Each was checked by the shortest simulation that could show it, except the
+second, which needs a flip-flop. Figures below are from ``signoff run
+signoff/rampcell.toml`` on the extracted rc_tginv0_1 at tt and ss, unless a
+schematic run is named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 27 30
+   :widths: 5 12 27 7 24 25
 
    * - No.
+     - Origin
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - 2.1
+     - Second reading of the librampcell architecture
      - A clock scheme with PCB held high across the PC rise, which a
        flip-flop probe needed, leaves the transmission gates wrong. The case
        holds: with A at 1, Y charges through the nMOS and floats at 0.63
@@ -119,7 +135,9 @@ the extracted rc_tginv0_1 at tt and ss, unless a schematic run is named.
        tg_held_pcb, binding), ``tg_held_pcb_wrong_10mhz`` and ``_100mhz``
        (stretch, a record of the rejected scheme). Still open: row
        ``clock_scheme`` is pending until the flip-flop study.
-   * - 2
+   * - 2.2
+     - Second reading of the librampcell architecture. The same case is
+       section 4.4 of the librampcell design review.
      - The legal rule ``D ^ D_N`` at all times excludes the return of both
        members to 0 with PC, which real data makes, so a master that needs D
        high after PC falls would pass.
@@ -130,7 +148,8 @@ the extracted rc_tginv0_1 at tt and ss, unless a schematic run is named.
      - Not built yet: the rule stands in the rc_dff_1 entry of
        signoff/rampcell.toml. Nothing was simulated, because no flip-flop
        exists. Pending with the sequence rows.
-   * - 3
+   * - 2.3
+     - Second reading of the librampcell architecture
      - An input of rc_tginv0_1 that switches after PC has risen leaves Y at
        VDD where it should be 0. The case holds: Y stays at 1.01 VDD until
        PC falls. The least setup of A and A_N before the middle of the PC
@@ -144,10 +163,10 @@ the extracted rc_tginv0_1 at tt and ss, unless a schematic run is named.
        ``tg_least_setup_20ns`` (bench tg_late_input, stretch) record the
        measured least setup.
 
-The control run of case 1 also showed that a 0 on Y floats above VSS after A_N
-falls during the PC rise. On complementary PC and PCB the highest floating 0 is
-0.381 VDD at 10 MHz and 0.342 VDD at 100 MHz at tt, and 0.375 VDD and 0.324
-VDD at ss. These are rows ``tg_floating_low_10mhz`` and
+The control run of finding 2.1 also showed that a 0 on Y floats above VSS
+after A_N falls during the PC rise. On complementary PC and PCB the highest
+floating 0 is 0.381 VDD at 10 MHz and 0.342 VDD at 100 MHz at tt, and 0.375
+VDD and 0.324 VDD at ss. These are rows ``tg_floating_low_10mhz`` and
 ``tg_floating_low_100mhz`` of bench tg_held_pcb (stretch) in ``signoff run
 signoff/rampcell.toml``. The same bench drives a 1 on a second rc_tginv0_1,
 whose lowest level on the flat top of PC is 0.995 VDD or more at both corners
@@ -160,20 +179,23 @@ driven levels from floating ones.
 3. Router and clamped gates
 ===========================
 
-The findings of the review of the router, the flip-flop stage and the
-clamped gates that the channel router and rc_tgo21ai_1 answer are listed in
-the following table, by their numbers in that review.
+The channel router and rc_tgo21ai_1 answer four findings of the second and
+third rounds of the librampcell design review (its sections 4 and 5), on the
+router, the flip-flop stage and the clamped gates. They are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 27 30
+   :widths: 5 12 27 7 24 25
 
    * - No.
+     - Origin
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 4.1
+   * - 3.1
+     - librampcell design review, section 4.1
      - The pMOS sources of a flip-flop master lie on PCB in the pMOS row,
        and a Metal1 drop to the PCB rail below the nMOS row meets the VSS
        contact of the same column, so every flip-flop would stop in the
@@ -186,7 +208,8 @@ the following table, by their numbers in that review.
        ``test_pcb_source_in_the_far_row``. Their drc and lvs pass in
        ``make cases`` (synthesiser report, section 3.1). Still open: drc and
        lvs of rc_dff_1, pending until the flip-flop is built.
-   * - 4.2
+   * - 3.2
+     - librampcell design review, section 4.2
      - Pin landings on trunk heights sit half a pitch off the block's
        Metal3 tracks, and a landing sized for one via is below the least
        Metal2 area of 0.144 um2.
@@ -197,7 +220,8 @@ the following table, by their numbers in that review.
      - ``test_every_pin_has_a_free_landing`` on rc_tginv0_1, rc_tgo21ai_1
        and every layout case. Not built yet: the block script and the
        ``routed`` check (pending ``rampcell:routed``).
-   * - 5.2
+   * - 3.3
+     - librampcell design review, section 5.2
      - Two clamp devices of 0.15 um by 1.0 um in series leave the 0 of
        rc_tgo21ai_1 too high at ss and 100 MHz with (B1, A1, A2) = (1, 1, 0).
      - high
@@ -209,9 +233,11 @@ the following table, by their numbers in that review.
        studies/tgo21ai_clamp/run.py``), then logic and arcs of rc_tgo21ai_1
        at tt and ss. The study's levels for 0.15 um by 1.0 um and 0.5 um
        (0.381 and 0.235 VDD at the start of the flat top) do not match the
-       review's 0.19 and 0.08 VDD. Not built yet: o21ai_vectors on the
-       extracted netlist (pending ``rampcell:spec:o21ai_wrong``).
-   * - 5.4
+       0.19 and 0.08 VDD of the librampcell design review, section 5.2. Not
+       built yet: o21ai_vectors on the extracted netlist (pending
+       ``rampcell:spec:o21ai_wrong``).
+   * - 3.4
+     - librampcell design review, section 5.4
      - A clamped output modelled as three-state expects a float that the
        clamp never leaves.
      - high
