@@ -33,7 +33,7 @@ cell:
 	$(LIBRAMPCELL) models
 
 # Layout cases of the router, judged by their own scratch configuration
-CASES = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source
+CASES = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source case_stage90
 
 cases: views
 	$(LIBRAMPCELL) build --cells tests/cases/layout --out build/cases $(CASES)

@@ -6,8 +6,13 @@ Synthesiser
 layout and views. The schematic (cells/NAME.spice) is one ``.subckt`` of
 sg13_lv_nmos and sg13_lv_pmos devices. The description (cells/NAME.toml)
 gives each pin's direction, role (signal, clock, power or ground), clocked
-base and, for an output, its function and three-state condition. The geometry
-is written with ``klayout.db`` in integer nanometres.
+base and, for an output, its function and three-state condition. A clock pin
+names the template rail that it takes (``rail = "PC"`` or ``"PCB"``). A clock
+pin with no rail, such as the flip-flops' PC90 and PC270, is drawn like a
+signal pin, with a Metal1 pin and a Metal2 landing, and keeps ``USE CLOCK`` in
+LEF. A rail that the template lacks, a rail on a pin that is no clock and two
+pins on one rail stop the build. The geometry is written with ``klayout.db``
+in integer nanometres.
 
 1. Flow
 =======
@@ -47,9 +52,13 @@ other than w, l, ng, as, ad, ps and pd, a missing or non-positive size, a size
 with no unit (a bare ``w=0.74`` is 0.74 m in SPICE), a body that is not a
 port, and a net that is neither a port nor shared by two device terminals. The
 last catches a misspelt net. Widths and lengths are written in u or n, as in
-the kit's netlists. Net names are compared without case, as SPICE does, so y
-and Y are one net. A port keeps the spelling of the ``.subckt`` line, which
-the pins carry.
+the kit's netlists. Net and device names are compared without case, as SPICE
+does, so y and Y are one net. The description's pins are matched to the ports
+without case as well, and every view takes the description's spelling, so a
+schematic written in lower case (tests/cases/cells/rc_lowercase_1) gives the
+same layout as rc_tginv0_1. signoff's LVS accepts the upper-case labels
+against the lower-case schematic. Two pins that differ only in case are
+refused.
 
 Before any geometry, the placer holds every width to its diffusion row, on the
 kit's 5 nm grid. The limits follow from the template and the kit's rules, as

@@ -46,7 +46,7 @@ def views(root, name, kit, folder="cells"):
     if subcircuit.name != name:
         raise BuildError(f"{spice}: the subcircuit is {subcircuit.name}, not {name}")
     cell = cells.read(toml)
-    cells.check_ports(cell, subcircuit, str(toml))
+    subcircuit = cells.match_ports(cell, subcircuit, str(toml))
     if cell.kind == "tap":
         if subcircuit.devices:
             raise BuildError(f"{spice}: a tap holds no device")

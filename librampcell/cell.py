@@ -7,11 +7,13 @@ import pathlib
 import re
 import tomllib
 
+from . import template
+
 DIRECTIONS = ("input", "output", "inout")
 ROLES = ("signal", "clock", "power", "ground")
 KINDS = ("logic", "tap")
 KEYS = {"description", "kind", "pins", "columns"}
-PIN_KEYS = {"direction", "role", "base", "function", "three_state"}
+PIN_KEYS = {"direction", "role", "base", "function", "three_state", "rail"}
 EXPRESSION = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[!&|^()01 ]")
 
 
@@ -27,6 +29,12 @@ class Pin:
     base: int | None = None
     function: str | None = None
     three_state: str | None = None
+    rail: str | None = None
+
+    @property
+    def layout_role(self):
+        """The role that the layout draws: a clock with no rail is a pin like a signal."""
+        return "signal" if self.role == "clock" and self.rail is None else self.role
 
 
 @dataclasses.dataclass(frozen=True)
@@ -88,7 +96,17 @@ def parse(text, name, source="<text>"):
         base = entry.get("base")
         if base not in (None, 0, 1):
             raise CellError(f"{where} has base {base!r}; a clocked signal is base 0 or 1")
-        pins[pin_name] = Pin(pin_name, direction, role, base, entry.get("function"), entry.get("three_state"))
+        rail = entry.get("rail")
+        if rail is not None and role != "clock":
+            raise CellError(f"{where} has a rail but is no clock; supplies take the Metal1 rails by their role")
+        if rail is not None and rail not in template.CLOCK_RAILS:
+            raise CellError(f"{where} asks for rail {rail!r}, which the template lacks "
+                            f"(its clock rails are {', '.join(sorted(template.CLOCK_RAILS))})")
+        if other := next((name for name in pins if name.lower() == pin_name.lower()), None):
+            raise CellError(f"{where} differs from pin {other} only in case, and SPICE folds case")
+        if rail is not None and (other := next((pin.name for pin in pins.values() if pin.rail == rail), None)):
+            raise CellError(f"{where} asks for rail {rail}, which pin {other} already takes")
+        pins[pin_name] = Pin(pin_name, direction, role, base, entry.get("function"), entry.get("three_state"), rail)
 
     for pin in pins.values():
         where = f"{source}: pin {pin.name}"
@@ -120,13 +138,25 @@ def read(path):
     return parse(text, path.stem, str(path))
 
 
-def check_ports(cell, subcircuit, source):
-    """The description and the schematic must name the same ports."""
-    described, drawn = set(cell.pins), set(subcircuit.ports)
-    if described != drawn:
+def match_ports(cell, subcircuit, source):
+    """The schematic with its ports spelt as the description's pins, which must name the same ports.
+
+    Ports and pins are matched without case, because SPICE folds case.
+    """
+    spelling = {name.lower(): name for name in cell.pins}
+    described, drawn = set(spelling), {port.lower(): port for port in subcircuit.ports}
+    if described != set(drawn):
         lines = []
-        if missing := drawn - described:
-            lines.append(f"ports {', '.join(sorted(missing))} are not described")
-        if extra := described - drawn:
-            lines.append(f"pins {', '.join(sorted(extra))} are no port of the schematic")
+        if missing := set(drawn) - described:
+            lines.append(f"ports {', '.join(sorted(drawn[name] for name in missing))} are not described")
+        if extra := described - set(drawn):
+            lines.append(f"pins {', '.join(sorted(spelling[name] for name in extra))} are no port of the schematic")
         raise CellError(f"{source}: {'; '.join(lines)}")
+
+    def respelt(net):
+        return spelling.get(net.lower(), net)
+
+    devices = tuple(dataclasses.replace(device, drain=respelt(device.drain), gate=respelt(device.gate),
+                                        source=respelt(device.source), body=respelt(device.body))
+                    for device in subcircuit.devices)
+    return dataclasses.replace(subcircuit, ports=tuple(respelt(port) for port in subcircuit.ports), devices=devices)

@@ -19,10 +19,8 @@ def frame(drawing, cell, rules):
         drawing.labels.append(gds.Label("Metal1", pin.name, width // 2, y))
 
     for pin in cell.pins.values():
-        if pin.role == "clock":
-            if pin.name not in template.CLOCK_RAILS:
-                raise route.RouteError(f"{cell.name}: clock pin {pin.name} has no rail in the template")
-            y, half_rail = template.CLOCK_RAILS[pin.name], template.CLOCK_RAIL_WIDTH // 2
+        if pin.rail:
+            y, half_rail = template.CLOCK_RAILS[pin.rail], template.CLOCK_RAIL_WIDTH // 2
             drawing.add("Metal2", 0, y - half_rail, width, y + half_rail, pin.name, pin=True)
             drawing.labels.append(gds.Label("Metal2", pin.name, width // 2, y))
 
@@ -108,7 +106,7 @@ def draw(cell, router, found):
                             pin=router.role(net) == "signal")
 
     # Metal2 trunks and the straps of far phase terminals
-    for box in router.metal2()[sum(pin.role == "clock" for pin in cell.pins.values()):]:
+    for box in router.metal2()[len(router.rails):]:
         drawing.add("Metal2", *box)
 
     # Pin labels on their landings

@@ -66,11 +66,11 @@ def macro(cell, subcircuit, drawing, kit):
     for name in subcircuit.ports:
         pin = cell.pins[name]
         lines += [f"  PIN {name}", f"    DIRECTION {_direction(pin)} ;", f"    USE {_use(pin)} ;"]
-        if pin.role in ("power", "ground", "clock"):
+        if pin.layout_role != "signal":
             lines.append("    SHAPE ABUTMENT ;")
-        if pin.role == "signal" and (area := _gate_area(subcircuit, name)):
+        if pin.layout_role == "signal" and (area := _gate_area(subcircuit, name)):
             lines.append(f"    ANTENNAGATEAREA {area:.4f} ;")
-        if pin.role == "signal" and (area := _diffusion_area(subcircuit, name, reach)):
+        if pin.layout_role == "signal" and (area := _diffusion_area(subcircuit, name, reach)):
             lines.append(f"    ANTENNADIFFAREA {area:.4f} ;")
         lines.append("    PORT")
         for metal in METALS:

@@ -94,19 +94,20 @@ def row_span(row, width):
 
 def pairs(cell, subcircuit):
     """(nMOS, pMOS) for each slot: the described columns, or each nMOS with the first free pMOS on its gate net."""
-    devices = {device.name: device for device in subcircuit.devices}
+    # Device names are matched without case, as SPICE reads them
+    devices = {device.name.lower(): device for device in subcircuit.devices}
     if cell.columns:
-        named = [name for column in cell.columns for name in column]
-        if unknown := [name for name in named if name not in devices]:
+        named = [name.lower() for column in cell.columns for name in column]
+        if unknown := [name for column in cell.columns for name in column if name.lower() not in devices]:
             raise PlaceError(f"{cell.name}: columns name {', '.join(unknown)}, which the schematic lacks")
-        if left := [name for name in devices if name not in named]:
+        if left := [device.name for key, device in devices.items() if key not in named]:
             raise PlaceError(f"{cell.name}: columns leave out {', '.join(left)}")
         found = []
         for column in cell.columns:
-            kinds = [devices[name].kind for name in column]
+            kinds = [devices[name.lower()].kind for name in column]
             if len(column) > 2 or len(set(kinds)) != len(kinds):
                 raise PlaceError(f"{cell.name}: a column holds at most one nMOS and one pMOS, not {', '.join(column)}")
-            chosen = {devices[name].kind: devices[name] for name in column}
+            chosen = {devices[name.lower()].kind: devices[name.lower()] for name in column}
             found.append((chosen.get("nmos"), chosen.get("pmos")))
         return found
 

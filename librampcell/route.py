@@ -212,14 +212,15 @@ class Router:
         self.rules = rule_values(kit)
         self.least = self.rules["Cnt_a"] + 2 * self.rules["Cnt_c"]
         self.geometry = Geometry(self.rules)
-        self.roles = {pin.name: pin.role for pin in cell.pins.values()}
+        self.roles = {pin.name: pin.layout_role for pin in cell.pins.values()}
+        self.rails = {pin.name: template.CLOCK_RAILS[pin.rail] for pin in cell.pins.values() if pin.rail}
         self.found = columns(placement)
         for index, net in sorted(jogs, reverse=True):
             self.found.insert(index, Column("jog", net))
         self.jogs = list(jogs)
         used = {net for device in subcircuit.devices for net in (device.drain, device.gate, device.source)}
         for pin in cell.pins.values():
-            if pin.role == "signal" and pin.name not in used:
+            if pin.layout_role == "signal" and pin.name not in used:
                 self.found.append(Column("pin", pin.name))
         self.width = template.cell_width(position(self.found, self.rules, self.least))
         self.tracks = template.tracks()
@@ -303,7 +304,7 @@ class Router:
             else:
                 piece.low = 0
             return None
-        y = template.CLOCK_RAILS[net]
+        y = self.rails[net]
         up = y > template.NWELL_BOTTOM
         blocked = self.above(piece, pieces) if up else self.below(piece, pieces)
         if blocked:
@@ -375,7 +376,7 @@ class Router:
             xs = [self.found[piece.column].x for piece in pieces if piece.key == net and net not in self.phase]
             xs += [self.found[column].x for column in self.phase.get(net, ())]
             span[net] = (min(xs), max(xs))
-        fixed = {net: (self.tracks[-1] if template.CLOCK_RAILS[net] > template.NWELL_BOTTOM else self.tracks[0])
+        fixed = {net: (self.tracks[-1] if self.rails[net] > template.NWELL_BOTTOM else self.tracks[0])
                  for net in self.phase}
         placed, order = dict(fixed), sorted(self.trunk_nets - set(fixed), key=lambda net: (span[net][0], net))
         gap = self.rules["Mn_b"]
@@ -478,16 +479,15 @@ class Router:
     def metal2(self):
         """Every Metal2 box: rails, trunks and phase straps."""
         boxes = []
-        for pin in self.cell.pins.values():
-            if pin.role == "clock":
-                y, half = template.CLOCK_RAILS[pin.name], template.CLOCK_RAIL_WIDTH // 2
-                boxes.append((0, y - half, self.width, y + half))
+        for y in self.rails.values():
+            half = template.CLOCK_RAIL_WIDTH // 2
+            boxes.append((0, y - half, self.width, y + half))
         for key, ((left, right), y) in self.trunks.items():
             net = key.split("~")[0]
             half = self.rules["Mn_a"] // 2
             boxes.append(self.trunk_box(key))
             if net in self.phase:
-                x, rail = left, template.CLOCK_RAILS[net]
+                x, rail = left, self.rails[net]
                 boxes.append((x - half, min(y, rail), x + half, max(y, rail)))
         return boxes
 
@@ -498,7 +498,7 @@ class Router:
         length, half, space = template.LANDING_LENGTH, template.LANDING_WIDTH // 2, template.LANDING_SPACE
         edge = -(-rules["Mn_b"] // 2)
         for pin in sorted(self.cell.pins.values(), key=lambda pin: pin.name):
-            if pin.role != "signal":
+            if pin.layout_role != "signal":
                 continue
             options = []
             for piece in pieces:

@@ -71,6 +71,26 @@ def test_net_in_both_cases_is_one_net(tmp_path):
     assert made["rc_mixedcase_1"].lef.replace("rc_mixedcase_1", "rc_tginv0_1") == made["rc_tginv0_1"].lef
 
 
+def test_lower_case_ports_match_the_description(tmp_path):
+    made = build.build(project(tmp_path, "rc_lowercase_1"))
+    lower, library = made["rc_lowercase_1"].drawing, made["rc_tginv0_1"].drawing
+    assert lower.shapes == library.shapes
+    assert lower.labels == library.labels
+    assert made["rc_lowercase_1"].lef.replace("rc_lowercase_1", "rc_tginv0_1") == made["rc_tginv0_1"].lef
+
+
+def test_rail_the_template_lacks_writes_nothing(tmp_path):
+    root = project(tmp_path, "rc_lowercase_1")
+    toml = root / "cells" / "rc_lowercase_1.toml"
+    text = toml.read_text()
+    assert text.count('rail = "PC"') == 1
+    toml.write_text(text.replace('rail = "PC"', 'rail = "PC45"'))
+    result = run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1
+    assert "pin PC asks for rail 'PC45', which the template lacks" in result.stderr
+    assert written(root) == []
+
+
 def test_named_cells_only(tmp_path):
     root = project(tmp_path)
     build.build(root)

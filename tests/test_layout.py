@@ -40,7 +40,8 @@ def near(box, other, gap):
 # Pin landings
 # ----------------------------------------------------------------------
 
-LAID = ["rc_tginv0_1", "rc_tgo21ai_1", "case_dff16", "case_dogleg", "case_alone", "case_gate_vss", "case_pcb_source"]
+LAID = ["rc_tginv0_1", "rc_tgo21ai_1", "case_dff16", "case_dogleg", "case_alone", "case_gate_vss", "case_pcb_source",
+        "case_stage90"]
 
 
 @pytest.mark.parametrize("name", LAID)
@@ -48,7 +49,7 @@ def test_every_pin_has_a_free_landing(kit, name):
     described, _ = read(name)
     drawing = drawn(kit, name)
     landings = dict(drawing.landings)
-    signals = {pin.name for pin in described.pins.values() if pin.role == "signal"}
+    signals = {pin.name for pin in described.pins.values() if pin.layout_role == "signal"}
     assert set(landings) == signals
     tracks = template.tracks()
     for net, box in landings.items():
@@ -133,6 +134,18 @@ def test_gate_tied_to_vss_reaches_the_rail(kit):
     straps = [shape for shape in drawing.on("Metal1") if shape.net == "VSS" and shape.box[1] == 0
               and shape.box[3] >= template.LOWER_GATE_Y]
     assert straps
+
+
+def test_clock_pin_without_rail_is_drawn_like_a_signal(kit):
+    described, schematic = read("case_stage90")
+    drawing = drawn(kit, "case_stage90")
+    assert "PC90" in dict(drawing.landings)
+    pins = [shape for shape in drawing.pins() if shape.net == "PC90"]
+    assert pins and {shape.layer for shape in pins} == {"Metal1"}
+    assert all(template.PIN_BOTTOM <= shape.box[1] and shape.box[3] <= template.PIN_TOP for shape in pins)
+    text = route_lef(kit, described, schematic, drawing)
+    pin = text[text.index("PIN PC90"):text.index("END PC90")]
+    assert "USE CLOCK ;" in pin and "SHAPE ABUTMENT" not in pin and "LAYER Metal2" not in pin
 
 
 def test_too_dense_names_the_net(tmp_path):

@@ -5,7 +5,7 @@ description = "A description whose pins leave out a port of the schematic."
 
 [pins]
 A   = {direction = "input"}
-PC  = {direction = "input",  role = "clock"}
+PC  = {direction = "input",  role = "clock", rail = "PC"}
 Y   = {direction = "output", function = "PC", three_state = "A"}
 VDD = {role = "power"}
 VSS = {role = "ground"}

@@ -9,7 +9,7 @@ columns = [["XMN", "XMP"]]
 [pins]
 A   = {direction = "input",  base = 0}
 A_N = {direction = "input",  base = 1}
-PC  = {direction = "input",  role = "clock"}
+PC  = {direction = "input",  role = "clock", rail = "PC"}
 Y   = {direction = "output", base = 0, function = "PC", three_state = "A"}
 VDD = {role = "power"}
 VSS = {role = "ground"}

@@ -6,7 +6,7 @@ description = "The base-0 transmission gate without its pMOS, as the fault leave
 [pins]
 A   = {direction = "input",  base = 0}
 A_N = {direction = "input",  base = 1}
-PC  = {direction = "input",  role = "clock"}
+PC  = {direction = "input",  role = "clock", rail = "PC"}
 Y   = {direction = "output", function = "PC", three_state = "A"}
 VDD = {role = "power"}
 VSS = {role = "ground"}

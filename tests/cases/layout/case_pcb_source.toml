@@ -6,7 +6,7 @@ description = "An inverter whose pull-up is supplied by PCB."
 
 [pins]
 A   = {direction = "input"}
-PCB = {direction = "input", role = "clock"}
+PCB = {direction = "input", role = "clock", rail = "PCB"}
 Y   = {direction = "output", function = "!A"}
 VDD = {role = "power"}
 VSS = {role = "ground"}
