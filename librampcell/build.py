@@ -12,7 +12,7 @@ from . import draw, gds, kit as kits, lef, liberty, netlist, place, route, tap, 
 from .characterise import events
 
 ERRORS = (kits.KitError, template.TemplateError, netlist.NetlistError, cells.CellError, place.PlaceError,
-          route.RouteError, characterisation.CharacteriseError, events.EventError)
+          route.RouteError, lef.LefError, characterisation.CharacteriseError, events.EventError)
 
 
 class BuildError(Exception):
@@ -25,18 +25,25 @@ class Views:
     subcircuit: object
     drawing: object
     lef: str
-    verilog: str
 
     @property
     def area_um2(self):
         return self.drawing.width * template.HEIGHT / 1e6
 
 
+@dataclasses.dataclass
+class Model:
+    cell: object
+    subcircuit: object
+    area_um2: float
+
+
 def described(root, folder="cells"):
     return sorted(path.stem for path in (pathlib.Path(root) / folder).glob("*.toml"))
 
 
-def views(root, name, kit, folder="cells"):
+def schematic(root, name, folder="cells"):
+    """A cell's description and subcircuit, checked against each other."""
     folder = pathlib.Path(root) / folder
     spice, toml = folder / f"{name}.spice", folder / f"{name}.toml"
     for path in (spice, toml):
@@ -47,13 +54,18 @@ def views(root, name, kit, folder="cells"):
         raise BuildError(f"{spice}: the subcircuit is {subcircuit.name}, not {name}")
     cell = cells.read(toml)
     subcircuit = cells.match_ports(cell, subcircuit, str(toml))
+    if cell.kind == "tap" and subcircuit.devices:
+        raise BuildError(f"{spice}: a tap holds no device")
+    return cell, subcircuit
+
+
+def views(root, name, kit, folder="cells"):
+    cell, subcircuit = schematic(root, name, folder)
     if cell.kind == "tap":
-        if subcircuit.devices:
-            raise BuildError(f"{spice}: a tap holds no device")
         drawing = tap.tap(cell, kit)
     else:
         drawing = draw.logic(cell, subcircuit, kit)
-    return Views(cell, subcircuit, drawing, lef.write(cell, subcircuit, drawing, kit), verilog.write(cell, subcircuit))
+    return Views(cell, subcircuit, drawing, lef.write(cell, subcircuit, drawing, kit))
 
 
 def build(root=".", names=None, out="build", kit_name="ihp-sg13g2", folder="cells"):
@@ -81,20 +93,20 @@ def build(root=".", names=None, out="build", kit_name="ihp-sg13g2", folder="cell
     return made
 
 
-def timing(root, out, view, corner):
+def timing(root, out, cell, corner):
     """A cell's characterisation at a corner, None for a cell with no output."""
-    if not view.cell.outputs():
+    if not cell.outputs():
         return None
-    path = characterisation.result_path(pathlib.Path(root) / out, view.cell.name, corner)
+    path = characterisation.result_path(pathlib.Path(root) / out, cell.name, corner)
     if not path.exists():
-        raise BuildError(f"{path} is missing: characterise {view.cell.name} first (make characterise)")
+        raise BuildError(f"{path} is missing: characterise {cell.name} first (make characterise)")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise BuildError(f"{path}: {error}") from None
     if not isinstance(data, dict) or data.get("version") != characterisation.VERSION \
-            or data.get("cell") != view.cell.name or data.get("corner") != corner.name:
-        raise BuildError(f"{path} is not a characterisation of {view.cell.name} at {corner.name} by this characteriser")
+            or data.get("cell") != cell.name or data.get("corner") != corner.name:
+        raise BuildError(f"{path} is not a characterisation of {cell.name} at {corner.name} by this characteriser")
     return data
 
 
@@ -102,23 +114,26 @@ def models(root=".", out="build", kit_name="ihp-sg13g2"):
     """Write the Verilog of every cell and the Liberty of every corner from the characterisations."""
     root = pathlib.Path(root)
     try:
-        kit = kits.load(kit_name)
-        template.check(kit)
-        made = {name: views(root, name, kit) for name in described(root)}
-        found = {(name, corner.name): timing(root, out, view, corner)
-                 for name, view in made.items() for corner in liberty.CORNERS}
+        kits.load(kit_name)
+        made = {}
+        for name in described(root):
+            cell, subcircuit = schematic(root, name)
+            width, height = lef.footprint(root / out / "lef" / f"{name}.lef", name)
+            made[name] = Model(cell, subcircuit, width * height / 1e6)
+        found = {(name, corner.name): timing(root, out, model.cell, corner)
+                 for name, model in made.items() for corner in liberty.CORNERS}
     except (*ERRORS, BuildError) as error:
         raise BuildError(str(error)) from None
 
     typical = liberty.CORNERS[0]
     for folder in ("verilog", "lib"):
         (root / out / folder).mkdir(parents=True, exist_ok=True)
-    for name, view in made.items():
-        text = verilog.write(view.cell, view.subcircuit, found[name, typical.name])
+    for name, model in made.items():
+        text = verilog.write(model.cell, model.subcircuit, found[name, typical.name])
         (root / out / "verilog" / f"{name}.v").write_text(text)
     for corner in liberty.CORNERS:
-        groups = [liberty.cell_group(view.cell, view.subcircuit, view.area_um2, found[name, corner.name])
-                  for name, view in made.items()]
+        groups = [liberty.cell_group(model.cell, model.subcircuit, model.area_um2, found[name, corner.name])
+                  for name, model in made.items()]
         text = liberty.header(corner, characterisation.decks.SLEWS_NS, characterisation.decks.LOADS_PF)
         (root / out / "lib" / f"{corner.library}.lib").write_text(text + "".join(groups) + "}\n")
     return made

@@ -17,7 +17,7 @@ def main(argv=None):
     making.add_argument("--out", default="build", help="output folder under the project root")
     making.add_argument("--cells", dest="folder", default="cells", help="folder of the schematics and descriptions")
     modelling = commands.add_parser("models", help="write the Verilog and Liberty of every cell from its "
-                                    "characterisation")
+                                    "characterisation and its built LEF")
     modelling.add_argument("--kit", default="ihp-sg13g2")
     modelling.add_argument("--out", default="build", help="output folder under the project root")
     timing = commands.add_parser("characterise", help="tables of the named cells (default: all with an output) "

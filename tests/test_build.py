@@ -199,6 +199,76 @@ def test_damaged_rule_table_writes_nothing(tmp_path, damage):
     assert written(root) == []
 
 
+# ----------------------------------------------------------------------
+# Models from the built LEF and the characterisations
+# ----------------------------------------------------------------------
+
+def modelled(tmp_path):
+    """A scratch project holding the committed LEF and the saved characterisations, as if built."""
+    root = project(tmp_path)
+    shutil.copytree(ROOT / "lef", root / "build" / "lef")
+    (root / "build" / "characterise").mkdir()
+    for path in (ROOT / "tests" / "cases" / "characterise").glob("*.json"):
+        shutil.copy(path, root / "build" / "characterise")
+    return root
+
+
+def models_written(root):
+    return [folder for folder in ("verilog", "lib") if (root / "build" / folder).exists()]
+
+
+def test_models_take_the_area_from_the_lef(tmp_path):
+    root = modelled(tmp_path)
+    lef = root / "build" / "lef" / "rc_tgo21ai_1.lef"
+    lef.write_text(lef.read_text().replace("SIZE 5.76 BY 5.04 ;", "SIZE 6.24 BY 5.04 ;"))
+    result = run(root, "models", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 0, result.stderr
+    for path in (root / "build" / "lib").glob("*.lib"):
+        text = path.read_text()
+        assert "cell (rc_tgo21ai_1) {\n    area : 31.4496;" in text
+        assert "cell (rc_tginv0_1) {\n    area : 7.2576;" in text
+    model = (root / "build" / "verilog" / "rc_tginv0_1.v").read_text()
+    assert "`celldefine\nmodule rc_tginv0_1 (" in model and model.endswith("endmodule\n`endcelldefine\n")
+    assert not (root / "build" / "gds").exists()
+
+
+# The template is 5.04 um high and its site 0.48 um wide
+@pytest.mark.parametrize("old, new, message", [
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1.44 BY 5.045 ;", ":10: the macro is 5.045 um high, not the 5.04 um of a row"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1.44 BY 5.035 ;", ":10: the macro is 5.035 um high"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1.445 BY 5.04 ;", ":10: the macro is 1.445 um wide, not a whole number of 0.48 um"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1.435 BY 5.04 ;", ":10: the macro is 1.435 um wide"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 0 BY 5.04 ;", ":10: the macro is 0 um wide"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1.44 BY ;", ":10: 'SIZE 1.44 BY ;' is no SIZE w BY h"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1,44 BY 5.04 ;", ":10: 'SIZE 1,44 BY 5.04 ;' is no SIZE w BY h"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1.4400001 BY 5.04 ;",
+     ":10: 'SIZE 1.4400001 BY 5.04 ;' is no SIZE w BY h ; in whole nanometres"),
+    ("  SIZE 1.44 BY 5.04 ;\n", "", ": 0 SIZE lines, not one"),
+    ("SIZE 1.44 BY 5.04 ;", "SIZE 1.44 BY 5.04 ;\n  SIZE 1.44 BY 5.04 ;", ": 2 SIZE lines, not one"),
+    ("MACRO rc_tginv0_1", "MACRO rc_tap_1", ": holds rc_tap_1, not the one macro rc_tginv0_1"),
+    ("MACRO rc_tginv0_1\n", "", ": holds no MACRO, not the one macro rc_tginv0_1"),
+])
+def test_bad_lef_stops_the_models(tmp_path, old, new, message):
+    root = modelled(tmp_path)
+    lef = root / "build" / "lef" / "rc_tginv0_1.lef"
+    text = lef.read_text()
+    assert text.count(old) == 1
+    lef.write_text(text.replace(old, new))
+    result = run(root, "models", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1
+    assert f"build/lef/rc_tginv0_1.lef{message}" in result.stderr
+    assert models_written(root) == []
+
+
+def test_missing_lef_stops_the_models(tmp_path):
+    root = modelled(tmp_path)
+    (root / "build" / "lef" / "rc_tginv0_1.lef").unlink()
+    result = run(root, "models", PDK_ROOT=os.environ["PDK_ROOT"])
+    assert result.returncode == 1
+    assert "build/lef/rc_tginv0_1.lef: no such file" in result.stderr
+    assert models_written(root) == []
+
+
 def test_models_need_a_characterisation(tmp_path):
     root = project(tmp_path)
     assert run(root, "build", PDK_ROOT=os.environ["PDK_ROOT"]).returncode == 0
