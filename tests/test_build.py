@@ -1,5 +1,5 @@
 # ======================================================================
-# test_build.py   librampcell build, views and its failures
+# test_build.py   librampcell build and models, and their failures
 # ======================================================================
 
 import os
