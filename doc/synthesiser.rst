@@ -42,6 +42,12 @@ liberty.py     one library for each corner (tables come with the
                characteriser)
 =============  ===========================================================
 
+A shape that comes out empty, or whose box is not four whole nanometres, stops
+the build with an error that names the cell and the shape's layer, box and
+net. Two Metal1 shapes whose Via1 landings are compared without a landing
+height stop it in the same way, and are named by their nets and the x of their
+columns.
+
 
 2. Schematic rules
 ==================

@@ -12,7 +12,7 @@ from . import draw, gds, kit as kits, lef, liberty, netlist, place, route, tap, 
 from .characterise import events
 
 ERRORS = (kits.KitError, template.TemplateError, netlist.NetlistError, cells.CellError, place.PlaceError,
-          route.RouteError, lef.LefError, characterisation.CharacteriseError, events.EventError)
+          route.RouteError, gds.DrawingError, lef.LefError, characterisation.CharacteriseError, events.EventError)
 
 
 class BuildError(Exception):

@@ -12,6 +12,10 @@ from . import template
 DBU = 0.001
 
 
+class DrawingError(Exception):
+    pass
+
+
 @dataclasses.dataclass(frozen=True)
 class Shape:
     layer: str
@@ -20,9 +24,13 @@ class Shape:
     pin: bool = False
 
     def __post_init__(self):
+        where = f"{self.layer} box {self.box} nm" + (f" of net {self.net}" if self.net else "")
+        if not isinstance(self.box, tuple) or len(self.box) != 4 or \
+                not all(isinstance(value, int) and not isinstance(value, bool) for value in self.box):
+            raise DrawingError(f"{where} is not four whole nanometres")
         left, bottom, right, top = self.box
         if right <= left or top <= bottom:
-            raise ValueError(f"empty {self.layer} box {self.box}")
+            raise DrawingError(f"empty {where}")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -42,7 +50,11 @@ class Drawing:
     landings: list = dataclasses.field(default_factory=list)
 
     def add(self, layer, left, bottom, right, top, net=None, pin=False):
-        self.shapes.append(Shape(layer, (left, bottom, right, top), net, pin))
+        try:
+            shape = Shape(layer, (left, bottom, right, top), net, pin)
+        except DrawingError as error:
+            raise DrawingError(f"{self.name}: {error}") from None
+        self.shapes.append(shape)
 
     def on(self, layer):
         return [shape for shape in self.shapes if shape.layer == layer]

@@ -5,6 +5,7 @@
 import collections
 import copy
 import dataclasses
+import typing
 
 from . import place, template
 
@@ -190,6 +191,16 @@ def diffusion(found, row, index, least):
     widths = [max(width_nm(gate), least) for column in (neighbour(found, index, -1), neighbour(found, index, 1))
               if column is not None and column.kind == "gate" for gate in [getattr(column, row)] if gate]
     return place.row_span(row, max(widths))
+
+
+class Strip(typing.NamedTuple):
+    """Metal1 in one column as the compaction sees it, with the height of its Via1 landing if it is one."""
+
+    half: int
+    low: int
+    high: int
+    net: str
+    landing: int | None
 
 
 # ----------------------------------------------------------------------
@@ -553,18 +564,18 @@ class Router:
     # Compaction -------------------------------------------------------
 
     def shapes(self, pieces, landings):
-        """Metal1 of each column as (half width, low, high, net, landing height or None)."""
+        """Metal1 of each column as strips."""
         found = collections.defaultdict(list)
         wire, geometry = self.rules["M1_a"] // 2, self.geometry
         for piece in pieces:
-            found[piece.column].append((wire, piece.low, piece.high, piece.net, None))
+            found[piece.column].append(Strip(wire, piece.low, piece.high, piece.net, None))
             for y in piece.vias:
-                found[piece.column].append((geometry.side, y - geometry.reach, y + geometry.reach, piece.net, y))
+                found[piece.column].append(Strip(geometry.side, y - geometry.reach, y + geometry.reach, piece.net, y))
         # A block router's Via1 on a pin may take the narrow Metal1 of the
         # kit's vias, with its endcaps along the pin.
         for net, (column, box) in landings.items():
             y = (box[1] + box[3]) // 2
-            found[column].append((geometry.reach, y - geometry.side, y + geometry.side, net, y))
+            found[column].append(Strip(geometry.reach, y - geometry.side, y + geometry.side, net, y))
         return found
 
     def spaces(self, pieces, landings):
@@ -573,17 +584,29 @@ class Router:
         found = []
         for index in range(1, len(self.found)):
             least = device_space(self.found[index - 1], self.found[index], rules, self.least)
-            for half, low, high, net, landing in shapes[index - 1]:
-                for other_half, other_low, other_high, other_net, other_landing in shapes[index]:
-                    if landing is not None and landing == other_landing and net == other_net:
+            for strip in shapes[index - 1]:
+                for other in shapes[index]:
+                    if strip.landing is not None and strip.landing == other.landing and strip.net == other.net:
                         continue
-                    if low - rules["M1_b"] < other_high and other_low < high + rules["M1_b"]:
-                        least = max(least, half + other_half + rules["M1_b"])
-                    if landing is not None and other_landing is not None and \
-                            abs(landing - other_landing) < rules["V1_a"] + rules["V1_b"]:
+                    if strip.low - rules["M1_b"] < other.high and other.low < strip.high + rules["M1_b"]:
+                        least = max(least, strip.half + other.half + rules["M1_b"])
+                    if strip.landing is not None and other.landing is not None and \
+                            self.landing_distance(index, strip, other) < rules["V1_a"] + rules["V1_b"]:
                         least = max(least, rules["V1_a"] + rules["V1_b"])
             found.append(snap(least, rules["grid"]))
         return found
+
+    def landing_distance(self, index, strip, other):
+        """Height between the Via1 landings of a strip in column index - 1 and another in column index."""
+        if strip.landing is None or other.landing is None:
+            raise RouteError(f"{self.cell.name}: {self.strip_name(index - 1, strip)} and "
+                             f"{self.strip_name(index, other)} are spaced as two Via1 landings")
+        return abs(strip.landing - other.landing)
+
+    def strip_name(self, column, strip):
+        landing = f"landing at y = {strip.landing} nm" if strip.landing is not None else "no landing"
+        return (f"Metal1 of {strip.net} at x = {self.found[column].x} nm "
+                f"(y = {strip.low} to {strip.high} nm, {landing})")
 
     def compact(self, pieces, landings, base):
         """Columns closed up to what their Metal1, vias and devices allow, with pin landings found again.
