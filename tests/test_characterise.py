@@ -16,6 +16,7 @@ from librampcell.characterise import decks, events, measure, run
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 NAME    = "rc_tginv0_1"
 NETLIST = ROOT / "build" / "extracted" / f"{NAME}.spice"
+FIGURES = ROOT / "build" / "second_calculations.txt"
 CORNERS = {corner.name: corner for corner in liberty.CORNERS}
 
 OFF     = {"A": 1, "A_N": 0, "PC": 0}      # driver off, clock low
@@ -41,6 +42,20 @@ def cell():
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing; run make first")
     return cells.read(ROOT / "cells" / f"{NAME}.toml")
+
+
+@pytest.fixture(scope="module")
+def record():
+    """Both sides of every comparison, as name = value lines in FIGURES.
+
+    Figures are recorded ahead of the assertions, so a miss still leaves
+    its pair in the file. The file holds the figures of the last run only.
+    """
+    figures = {}
+    yield figures.__setitem__
+    if figures:
+        FIGURES.parent.mkdir(parents=True, exist_ok=True)
+        FIGURES.write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
 
 def prepared(kit, cell, corner):
@@ -99,7 +114,7 @@ def finer(text, factor):
 # Capacitance of a disabled output
 # ----------------------------------------------------------------------
 
-def test_off_capacitance_against_ac(tmp_path, kit, cell):
+def test_off_capacitance_against_ac(tmp_path, kit, cell, record):
     setup = prepared(kit, cell, "tt")
     job = run.output_job(setup, cell, cell.pins["Y"], OFF, "rise")
     transient = run.execute(job, tmp_path / job.name, kit.root)[0]["capacitance"] * 1e3
@@ -114,6 +129,11 @@ def test_off_capacitance_against_ac(tmp_path, kit, cell):
     susceptance = simulate(tmp_path, kit, setup, "ac", lines, control, figures, ["ac.txt"])
     small_signal = -susceptance / (2 * math.pi * AC_HZ) * FEMTO
 
+    record("off_capacitance_ff", transient)
+    record("off_capacitance_ac_ff", small_signal)
+    record("off_capacitance_ac_bias_v", setup.voltage / 2)
+    record("off_capacitance_ac_mhz", AC_HZ / 1e6)
+
     message = f"Y off: charge over swing {transient:.3f} fF, AC at {setup.voltage / 2:g} V {small_signal:.3f} fF"
     assert small_signal > 0, message
     assert transient == pytest.approx(small_signal, rel=0.25), message
@@ -123,7 +143,7 @@ def test_off_capacitance_against_ac(tmp_path, kit, cell):
 # Disable delay
 # ----------------------------------------------------------------------
 
-def test_disable_delay_against_dc_sweep(tmp_path, kit, cell):
+def test_disable_delay_against_dc_sweep(tmp_path, kit, cell, record):
     setup = prepared(kit, cell, "tt")
     letting_go = event(cell, "three_state_disable")
     slowest = len(decks.SLEWS_NS) - 1
@@ -148,6 +168,11 @@ def test_disable_delay_against_dc_sweep(tmp_path, kit, cell):
     off_level = simulate(tmp_path, kit, setup, "sweep", lines, control, figures, ["sweep.txt"])
     estimate = (0.5 * setup.voltage - off_level) / setup.voltage * decks.ramp_ns(decks.SLEWS_NS[slowest])
 
+    record("disable_slew_ns", decks.SLEWS_NS[slowest])
+    record("disable_delay_ns", transient)
+    record("disable_delay_sweep_ns", estimate)
+    record("disable_off_level_v", off_level)
+
     message = (f"disable at slew {decks.SLEWS_NS[slowest]:g} ns: transient {transient:.4f} ns, "
                f"DC sweep {estimate:.4f} ns (A_N {off_level:.3f} V)")
     assert estimate > 0, message
@@ -158,7 +183,7 @@ def test_disable_delay_against_dc_sweep(tmp_path, kit, cell):
 # Enable energy
 # ----------------------------------------------------------------------
 
-def test_enable_energy_against_output_ramp(tmp_path, kit, cell):
+def test_enable_energy_against_output_ramp(tmp_path, kit, cell, record):
     setup = prepared(kit, cell, "tt")
     slew = decks.SLEWS_NS[0]
     job = run.arc_job(setup, cell, event(cell, "three_state_enable"), 0)
@@ -176,8 +201,8 @@ def test_enable_energy_against_output_ramp(tmp_path, kit, cell):
     # Y's junctions and wiring to the well and supplies
     output = energy("output", held(setup, OFF) + [decks.source("OUT", "y", setup.voltage, 0.0, slew)])
 
-    # The arc also holds the A pair's own coupling to VDD, about a third of
-    # the Y share, so its edge is run with Y held at its final level.
+    # The arc also holds the A pair's own coupling to VDD, so its edge is
+    # run with Y held at its final level.
     pair = [
         decks.source("A", "a", setup.voltage, 0.0, slew),
         decks.source("A_N", "a_n", 0.0, setup.voltage, slew),
@@ -185,6 +210,12 @@ def test_enable_energy_against_output_ramp(tmp_path, kit, cell):
         "VOUT        y          0  DC 0",
     ]
     inputs = energy("inputs", pair)
+
+    record("enable_energy_slew_ps", slew * 1e3)
+    record("enable_energy_load_ff", decks.LOADS_PF[0] * 1e3)
+    record("enable_energy_fj", arc)
+    record("enable_energy_output_fj", output)
+    record("enable_energy_pair_fj", inputs)
 
     message = (f"enable at slew {slew:g} ns, {decks.LOADS_PF[0] * 1e3:g} fF: arc {arc:.4f} fJ, "
                f"Y ramp {output:.4f} fJ + A pair {inputs:.4f} fJ = {output + inputs:.4f} fJ")
@@ -196,13 +227,20 @@ def test_enable_energy_against_output_ramp(tmp_path, kit, cell):
 # Time step
 # ----------------------------------------------------------------------
 
-def test_enable_delay_holds_with_finer_step(tmp_path, kit, cell):
+def test_enable_delay_holds_with_finer_step(tmp_path, kit, cell, record):
     setup = prepared(kit, cell, "ss")
     slew, load = 3, 1
     job = run.arc_job(setup, cell, event(cell, "three_state_enable"), slew)
     refined = dataclasses.replace(job, text=finer(job.text, 5))
     coarse = run.execute(job, tmp_path / "coarse", kit.root)[load]["delay"] * 1e3
     fine = run.execute(refined, tmp_path / "fine", kit.root)[load]["delay"] * 1e3
+
+    record("enable_delay_slew_ns", decks.SLEWS_NS[slew])
+    record("enable_delay_load_ff", decks.LOADS_PF[load] * 1e3)
+    record("enable_delay_step_ps", decks.step_ns(decks.SLEWS_NS[slew]) * 1e3)
+    record("enable_delay_fine_step_ps", decks.step_ns(decks.SLEWS_NS[slew]) * 1e3 / 5)
+    record("enable_delay_ps", coarse)
+    record("enable_delay_fine_ps", fine)
 
     message = (f"ss enable at {decks.SLEWS_NS[slew]:g} ns, {decks.LOADS_PF[load] * 1e3:g} fF: "
                f"{coarse:.3f} ps at the deck's step, {fine:.3f} ps at a fifth of it")
