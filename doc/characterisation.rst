@@ -157,7 +157,7 @@ sg13g2_inv_1 leakage                   63.0 pW      306.5 pW
 
 Delays are in ps and leakage in pW where no unit is given. The disable delays
 are in the Liberty files. The characterisation of the cell takes 48 ngspice
-runs and 7 to 9 s a corner on four workers.
+runs and 4.8 to 5.0 s a corner on four workers.
 
 5. rc_tgo21ai_1
 ===============
@@ -192,46 +192,63 @@ Delays are in ps. The input delays of rc_tgo21ai_1 are those of an input that
 switches while PC is high, which a power-clocked design avoids, because its
 inputs settle before PC rises. In use the delay that matters is PC to Y. The
 energy that PC delivers to Y is not in Liberty, as for rc_tginv0_1. The
-characterisation takes 291 ngspice runs and 91 to 92 s a corner on four
+characterisation takes 291 ngspice runs and 69.9 to 70.5 s a corner on four
 workers.
 
 6. Second calculations
 ======================
 
 Figures that the arcs check does not simulate again are compared with a second
-calculation by tests/test_characterise.py, at tt on the extracted
-rc_tginv0_1. The results are listed in the following table. The figures were
-taken on the layout of rc_tginv0_1 before the channel router, and the test
-holds the same bounds on the present layout in every CI run.
+calculation by tests/test_characterise.py, at tt on the extracted rc_tginv0_1
+unless the row names ss. The results on the layout of this release are listed
+in the following table. ``python3 -m pytest tests/test_characterise.py``, run
+after ``make``, writes both sides of each comparison to
+build/second_calculations.txt, and ``python3 doc/second_calculations.py``
+fills the table and the note below it from that file. The bounds are those
+that the tests hold in every CI run.
 
-===============================  ==============  ==============================  =====
-Figure                           Characteriser   Second calculation              Bound
-===============================  ==============  ==============================  =====
-Y capacitance, driver off        1.852 fF        1.840 fF, AC at 0.6 V, 1 MHz    25%
-Disable delay, PC low, 12.5 ns   2.2414 ns       2.2394 ns from a DC sweep of    10%
-                                                 A_N (1% current at 0.471 V)
-Enable energy, 20 ps, 1 fF       0.7857 fJ       0.7856 fJ, a ramp of Y alone    30%
-                                                 plus the A pair alone
-Enable delay, ss, 2.5 ns, 2 fF   20.598 ps       20.611 ps with a fifth of the   0.5 ps
-                                                 time step
-===============================  ==============  ==============================  =====
+.. begin second calculations
+
+==============================  ==============  ============================  ======
+Figure                          Characteriser   Second calculation            Bound
+==============================  ==============  ============================  ======
+Y capacitance, driver off       2.218 fF        2.204 fF, AC at 0.6 V, 1 MHz  25%
+Disable delay, PC low, 12.5 ns  2.2394 ns       2.2394 ns from a DC sweep of  10%
+                                                A_N (1% current at 0.471 V)
+Enable energy, 20 ps, 1 fF      0.8692 fJ       0.8691 fJ, a ramp of Y alone  30%
+                                                plus the A pair alone
+Enable delay, ss, 2.5 ns, 2 fF  44.794 ps at a  44.805 ps at a 1 ps step      0.5 ps
+                                5 ps step
+==============================  ==============  ============================  ======
 
 The enable energy is not only the charge of Y's junctions. When A falls, VDD
 also delivers the charge of the A wiring and of the pMOS gate over the well
-(0.236 fJ of the 0.786 fJ), so the second calculation adds a run of the pair
+(0.183 fJ of the 0.869 fJ), so the second calculation adds a run of the pair
 alone with Y held at 0.
+
+.. end second calculations
 
 7. Open items
 =============
 
 The arcs items ``rc_tginv0_1/ss/delay/A_N-Y~pos/fall`` and
 ``rc_tginv0_1/tt/delay/A_N-Y~pos/fall`` fail and stand in signoff/pending
-with reasons that start with "tool:". At 2.5 ns the check lets ngspice take
-steps of up to 517 ps on the 4.2 ns ramp. At ss and 2 fF it gets 18.51 ps,
-where its own deck run again with a 5 ps step gives 20.59 ps and the table
-holds 20.6 ps (layout before the channel router). At tt and 5 fF it gets
-7.73 ps, where the same rerun gives 9.80 ps and the table holds 9.77 ps. A test in tests/test_characterise.py holds the
-characteriser's figure at that point to 0.5 ps when its step is cut by five.
+with reasons that start with "tool:". At a slew of 2.5 ns the check lets
+ngspice take steps of up to 517 ps on the 4.2 ns ramp. The figures of the
+following table are from ``signoff run signoff/rampcell.toml --only arcs -v``
+after ``make``, and from the check's own deck run again by ngspice with only
+the greatest step of that transient cut to 5 ps.
+
+=========================  ===========  ===========
+Figure                     tt, 5 fF     ss, 2 fF
+=========================  ===========  ===========
+Arcs check, 517 ps step    7.73 ps      41.90 ps
+Same deck, 5 ps step       9.80 ps      44.79 ps
+Liberty table              9.77 ps      44.79 ps
+=========================  ===========  ===========
+
+The step test in tests/test_characterise.py holds the characteriser's figure
+at the ss point to 0.5 ps when its step is cut by five (section 6).
 
 The setup of A and A_N against the rise of PC is not characterised yet, so the
 specification row ``tg_input_setup`` stays pending.
