@@ -110,13 +110,14 @@ the delay of the fall.
 =============================
 
 Energy and leakage drawn through a power-clock had no settled definition
-before the first cell was characterised (design review, finding 2.1). A first
-characterisation of rc_tginv0_1 was therefore run through ``signoff run
-signoff/rampcell.toml --only arcs -v`` before the tables were finished. Its
-items show the following.
+before the first cell was characterised (librampcell design review, section
+2.1). A first characterisation of rc_tginv0_1 was therefore run through
+``signoff run signoff/rampcell.toml --only arcs -v`` before the tables were
+finished. The same run after ``make``, on the layout of this release, gives
+the figures quoted below, and its items show the following.
 
 * Energy is counted from VDD and VSS only. The item
-  ``rc_tginv0_1/tt/energy/Y`` reports that "the supplies give 0.0009273 fJ
+  ``rc_tginv0_1/tt/energy/Y`` reports that "the supplies give 0.001238 fJ
   beyond leakage, while PC charges the load" for a rise and a fall of Y at
   20 ps and 1 fF. The charge that PC delivers through the transmission gate
   is in no Liberty figure, and the chain_energy bench is to report it.
@@ -125,8 +126,8 @@ items show the following.
   23.78 pW", which is the characteriser's figure for that state, input
   drivers and PC included.
 * The capacitance of PC is taken with the check's own 1 fF load on Y, from
-  2.46 fF (A high) to 5.21 fF (A low). The characteriser gives 4.21 fF with
-  no load, within the factor of 1.35 that the check allows.
+  2.408 fF to 6.054 fF over its states. The characteriser gives 2.409 fF
+  with no load, which the check accepts.
 * Three-state disable arcs are not simulated ("entry types that are not
   simulated: three_state_disable"), nor is the energy of A and A_N, because
   the pair cannot switch alone. These figures are compared with second

@@ -22,10 +22,16 @@ def read(path):
     if not path.is_file():
         sys.exit(f"{path} is missing; {RERUN}")
     figures = {}
-    for line in path.read_text().splitlines():
-        if line.strip():
-            name, value = (part.strip() for part in line.split("=", 1))
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        try:
             figures[name] = float(value)
+        except ValueError:
+            equals = ""
+        if not equals or not name:
+            sys.exit(f"{path}:{number}: {line!r} is no 'name = number' line; {RERUN}")
     return figures
 
 
