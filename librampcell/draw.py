@@ -106,8 +106,8 @@ def draw(cell, router, found):
                             pin=router.role(net) == "signal")
 
     # Metal2 trunks and the straps of far phase terminals
-    for box in router.metal2()[len(router.rails):]:
-        drawing.add("Metal2", *box)
+    for box, net in router.metal2()[len(router.rails):]:
+        drawing.add("Metal2", *box, net)
 
     # Pin labels on their landings
     for net, (index, box) in sorted(found.landings.items()):

@@ -488,24 +488,24 @@ class Router:
         return low, high
 
     def metal2(self):
-        """Every Metal2 box: rails, trunks and phase straps."""
+        """Every Metal2 box with its net: rails, trunks and phase straps."""
         boxes = []
-        for y in self.rails.values():
+        for net, y in self.rails.items():
             half = template.CLOCK_RAIL_WIDTH // 2
-            boxes.append((0, y - half, self.width, y + half))
+            boxes.append(((0, y - half, self.width, y + half), net))
         for key, ((left, right), y) in self.trunks.items():
             net = key.split("~")[0]
             half = self.rules["Mn_a"] // 2
-            boxes.append(self.trunk_box(key))
+            boxes.append((self.trunk_box(key), net))
             if net in self.phase:
                 x, rail = left, self.rails[net]
-                boxes.append((x - half, min(y, rail), x + half, max(y, rail)))
+                boxes.append(((x - half, min(y, rail), x + half, max(y, rail)), net))
         return boxes
 
     def landings(self, pieces):
         """A free Metal2 landing for every signal pin, on a track its Metal1 can reach."""
         rules, geometry = self.rules, self.geometry
-        boxes, found = self.metal2(), {}
+        boxes, found = [box for box, _ in self.metal2()], {}
         length, half, space = template.LANDING_LENGTH, template.LANDING_WIDTH // 2, template.LANDING_SPACE
         edge = -(-rules["Mn_b"] // 2)
         for pin in sorted(self.cell.pins.values(), key=lambda pin: pin.name):

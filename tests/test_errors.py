@@ -116,7 +116,7 @@ STRIP = r"Metal1 of \w+ at x = \d+ nm \(y = \d+ to \d+ nm, (no landing|landing a
      'drawing.add("Cont", x - cut, y - cut, x - cut, y + cut)',
      r"rc_tginv0_1: empty Cont box \(\d+, \d+, \d+, \d+\) nm"),
     ("librampcell/route.py", "return (left, y - half, right, y + half)", "return (left, y - half, left, y + half)",
-     r"rc_tgo21ai_1: empty Metal2 box \(\d+, \d+, \d+, \d+\) nm"),
+     r"rc_tgo21ai_1: empty Metal2 box \(\d+, \d+, \d+, \d+\) nm of net \w+"),
 ], ids=["both without landing", "first without landing", "second without landing", "contact", "trunk"])
 def test_geometry_failure_is_a_build_error(tmp_path, path, old, new, pattern):
     root = scratch(tmp_path, path, old, new)
