@@ -155,7 +155,9 @@ other piece of Metal1 grows to at least M1.d (0.09 um2).
 
 Each case in tests/cases/layout/ is built in tests/test_layout.py, which
 checks its pin landings, its trunks and the feature that it exercises. The
-cases are listed in the following table.
+same tests hold the width of every case and library cell to a table of site
+counts, and a cell that grows or shrinks by a site fails them. The cases are
+listed in the following table.
 
 =================  ======================================  ==========  ==========
 Case               Exercises                               Width       Area

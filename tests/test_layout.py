@@ -159,6 +159,97 @@ def test_too_dense_names_the_net(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Widths
+# ----------------------------------------------------------------------
+
+# Width in sites of every cell that builds.  A cell that grows has lost
+# some of its compaction, and one that shrinks has changed its layout, so
+# either way the table changes only with the layout.
+SITES = {
+    "rc_tap_1":         2,
+    "rc_tginv0_1":      3,
+    "rc_tgo21ai_1":    12,
+    "case_dff16":      23,
+    "case_dogleg":      6,
+    "case_alone":       5,
+    "case_gate_vss":    5,
+    "case_pcb_source":  4,
+}
+
+# Layout cases that must stop the build
+FAILING = {"case_dense"}
+
+
+@pytest.mark.parametrize("name", sorted(SITES))
+def test_width_in_sites(kit, name):
+    folder = "cells" if name.startswith("rc_") else "tests/cases/layout"
+    width = build.views(ROOT, name, kit, folder).drawing.width
+    assert width % template.SITE_WIDTH == 0, f"{name} is {width} nm wide, no whole number of sites"
+    sites, expected = width // template.SITE_WIDTH, SITES[name]
+    assert sites <= expected, f"{name} grew from {expected} to {sites} sites"
+    assert sites >= expected, f"{name} shrank from {expected} to {sites} sites"
+
+
+def test_every_cell_has_a_width():
+    library = build.described(ROOT)
+    cases = [name for name in build.described(ROOT, "tests/cases/layout") if name.startswith("case_")]
+    missing = [name for name in library + cases if name not in SITES and name not in FAILING]
+    assert not missing, f"no width in SITES for {', '.join(missing)}"
+
+
+# ----------------------------------------------------------------------
+# Spacing rules
+# ----------------------------------------------------------------------
+
+GAP = 210
+BOX = (1000, 3000, 1400, 3200)
+
+
+# Each box lies beyond BOX in one axis only and overlaps it in the other.
+@pytest.mark.parametrize("other, near", [
+    ((1400 + GAP - 5, 3100, 1900, 3500), True),
+    ((1400 + GAP, 3100, 1900, 3500), False),
+    ((300, 2900, 1000 - GAP + 5, 3100), True),
+    ((300, 2900, 1000 - GAP, 3100), False),
+    ((1200, 3200 + GAP - 5, 1700, 3600), True),
+    ((1200, 3200 + GAP, 1700, 3600), False),
+    ((800, 2400, 1100, 3000 - GAP + 5), True),
+    ((800, 2400, 1100, 3000 - GAP), False),
+])
+def test_near_in_one_axis(other, near):
+    assert route._near(BOX, other, GAP) is near
+    assert route._near(other, BOX, GAP) is near
+
+
+def router(kit, name):
+    described, schematic = read(name)
+    return route.Router(described, schematic, kit, place.place(described, schematic, kit), [])
+
+
+# Columns 0 and 1 of case_alone are a contact and a gate, whose devices
+# alone allow 0.34 um.  Two Via1 landings of other nets at one height keep
+# their Metal1 M1.b apart, and closer than V1.a + V1.b in height they keep
+# their vias V1.b apart.
+@pytest.mark.parametrize("rise, least", [
+    (0, 2 * 145 + 180),
+    (190 + 220 - 5, 190 + 220),
+    (190 + 220, 340),
+    (190 + 220 + 5, 340),
+])
+@pytest.mark.parametrize("left_higher", [False, True])
+def test_via_spacing_of_neighbouring_columns(kit, rise, least, left_higher):
+    found = router(kit, "case_alone")
+    rules, geometry = found.rules, found.geometry
+    assert (rules["V1_a"], rules["V1_b"], rules["M1_b"], geometry.side) == (190, 220, 180, 145)
+    assert route.snap(route.device_space(found.found[0], found.found[1], rules, found.least), rules["grid"]) == 340
+    low, high = template.tracks()[0], template.tracks()[0] + rise
+    heights = (high, low) if left_higher else (low, high)
+    pieces = [route.Piece(column, net, "n", y - geometry.reach, y + geometry.reach, vias=[y])
+              for column, net, y in zip((0, 1), ("A", "B"), heights)]
+    assert found.spaces(pieces, {})[0] == least
+
+
+# ----------------------------------------------------------------------
 # Placer
 # ----------------------------------------------------------------------
 
