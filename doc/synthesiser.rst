@@ -130,9 +130,15 @@ the net from the nMOS row, and in a column with two gate nets the pMOS gate's
 trunk lies above the nMOS gate's). A loop in that graph is broken by a
 dogleg: one net of the loop is split at a jog column inserted between the two
 columns that close the loop, and its two halves take trunks of their own,
-joined by a Metal1 vertical and two Via1 in the jog column. A net that finds
-no track in any of the orders tried stops the build with an error that names
-it.
+joined by a Metal1 vertical and two Via1 in the jog column.
+
+A net that finds no track in any of the orders tried stops the build, and the
+error is that of the first order. It names the densest column, its x and the
+trunks that reach or cross it. When they outnumber the 6 tracks, the error
+points to ``columns`` in the description, a list of [nMOS, pMOS] device-name
+pairs that fixes the order. Otherwise density is not the cause, and the error
+names the net and counts the tracks refused to it by the vertical constraints,
+by Metal1 of other nets in its columns and by trunks too close.
 
 A supply or phase terminal in the row next to its rail reaches the rail
 directly, VSS and PCB from the nMOS row and VDD and PC from the pMOS row, by
@@ -170,11 +176,15 @@ case_alone         a pMOS with no nMOS on its gate net     2.40 um     12.10 um2
 case_gate_vss      an nMOS gate tied to VSS                2.40 um     12.10 um2
 case_pcb_source    a pMOS whose source is PCB              1.92 um     9.68 um2
 case_dense         16 nMOS on 10 nets that cross           none        none
+case_chain         7 trunks, each above the one before,    none        none
+                   with at most 2 across any column
 =================  ======================================  ==========  ==========
 
-case_dense stops the build with the error ``net N3 finds no free Metal2
-track among the 6 between the rails in every one of the placements tried``.
-``make cases`` builds the other five into build/cases/ and runs ``signoff run
+case_dense stops the build because its densest column, at x = 4.125 um,
+holds 8 trunks, and net N3 finds no track. case_chain stops it with net N7,
+which the vertical constraints keep off 5 tracks and the trunk of N6 off the
+sixth, while no column holds more than 2 trunks. ``make cases`` builds the
+other five into build/cases/ and runs ``signoff run
 tests/cases/layout/scratch.toml --only drc,lvs``, a scratch configuration of
 the cases and rc_tap_1 that is never the library's. That run passed drc for
 all 6 cells and lvs for all 12 items, the 16-device flip-flop included.

@@ -21,6 +21,13 @@ class Congestion(RouteError):
 # Doglegs tried on one placement before it is given up
 DOGLEG_LIMIT = 8
 
+# What keeps a trunk off a track, as an error names it
+REFUSALS = {
+    "constraints": "the vertical constraints (which net must lie above which in a column)",
+    "metal1":      "Metal1 of other nets fixed in its columns",
+    "trunks":      "other trunks too close",
+}
+
 
 def rule_values(kit):
     """Rule values in nm (areas in nm2), and the kit's grid."""
@@ -391,6 +398,7 @@ class Router:
                  for net in self.phase}
         placed, order = dict(fixed), sorted(self.trunk_nets - set(fixed), key=lambda net: (span[net][0], net))
         gap = self.rules["Mn_b"]
+        refused = collections.defaultdict(collections.Counter)
         for y in self.tracks:
             taken = [span[net] for net, track in placed.items() if track == y]
             for net in order:
@@ -399,23 +407,50 @@ class Router:
                 left, right = self.ends(*span[net])
                 if any(left - other_right < gap and other_left - right < gap
                        for other_left, other_right in (self.ends(*other) for other in taken)):
+                    refused[net]["trunks"] += 1
                     continue
-                if not self.fits(net, y, pieces, placed, constraints):
+                if not self.settled(net, y, pieces, placed, constraints):
+                    refused[net]["constraints"] += 1
+                    continue
+                if not self.reaches(net, y, pieces):
+                    refused[net]["metal1"] += 1
                     continue
                 placed[net] = y
                 taken.append(span[net])
         if missing := [net for net in order if net not in placed]:
-            raise Congestion(f"{self.cell.name}: net {missing[0]} finds no free Metal2 track among the "
-                             f"{len(self.tracks)} between the rails")
+            raise Congestion(self.crowded(span, missing, refused))
         self.trunks = {net: (span[net], placed[net]) for net in self.trunk_nets}
         return None
 
-    def fits(self, net, y, pieces, placed, constraints):
+    def crowded(self, span, missing, refused):
+        """Why a net found no track: too many trunks across one column, or what refused it each track."""
+        x, nets = densest(span, [column.x for column in self.found])
+        count, tracks = len(nets), len(self.tracks)
+        trunks = f"{count} trunk{'s' * (count > 1)} ({', '.join(nets)}), which need{'s' * (count == 1)}"
+        held = f"the densest column, at x = {x / 1000:g} um, holds {trunks}"
+        if count > tracks:
+            net = next((net for net in missing if net in nets), missing[0])
+            return (f"{self.cell.name}: {held} {count} Metal2 tracks where only {tracks} lie between the "
+                    f"rails (columns in {self.cell.name}.toml, a list of [nMOS, pMOS] device-name pairs, can fix an "
+                    f"order with fewer nets across a column), so net {net} finds no free track")
+        net = missing[0]
+        reasons = [f"{REFUSALS[reason]} on {number} track{'s' * (number > 1)}"
+                   for reason, number in sorted(refused[net].items(), key=lambda item: (-item[1], item[0]))]
+        reasons = reasons[0] if len(reasons) == 1 else f"{', '.join(reasons[:-1])} and {reasons[-1]}"
+        return (f"{self.cell.name}: {held} {count} of the {tracks} Metal2 tracks between the rails, so "
+                f"the cause is not density but {reasons}, which leave net {net} no free track")
+
+    def settled(self, net, y, pieces, placed, constraints):
+        """Whether a trunk at height y lies above every net it must and below none that is placed."""
         for lower, upper, column in constraints:
             if upper == net and (lower not in placed or not self.ordered(lower, net, column, placed[lower], y, pieces)):
                 return False
             if lower == net and upper in placed:
                 return False
+        return True
+
+    def reaches(self, net, y, pieces):
+        """Whether every piece of the net reaches a trunk at height y past the fixed Metal1 of its column."""
         for piece in pieces:
             if piece.key != net:
                 continue
@@ -673,6 +708,19 @@ class Router:
         self.routed = pieces
         self.grow(pieces, landings)
         return Routing(self.found, pieces, landings, self.trunks, self.straps, self.width)
+
+
+def densest(span, xs):
+    """The leftmost x of xs that the most spans reach or cross, and the keys of those spans."""
+    if not span or not xs:
+        raise RouteError("no trunk or no column to count")
+    if bad := [key for key, (left, right) in span.items() if left > right]:
+        raise RouteError(f"trunk {bad[0]} ends left of its start")
+    found = [(x, sorted(key for key, (left, right) in span.items() if left <= x <= right)) for x in sorted(xs)]
+    x, keys = max(found, key=lambda entry: len(entry[1]))
+    if not keys:
+        raise RouteError("no trunk reaches any column")
+    return x, keys
 
 
 def _near(box, other, gap):

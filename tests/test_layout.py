@@ -3,6 +3,7 @@
 # ======================================================================
 
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -26,6 +27,11 @@ def read(name):
 def drawn(kit, name):
     described, schematic = read(name)
     return draw.logic(described, schematic, kit)
+
+
+def router(kit, name):
+    described, schematic = read(name)
+    return route.Router(described, schematic, kit, place.place(described, schematic, kit), [])
 
 
 def metal2(drawing):
@@ -148,14 +154,92 @@ def test_clock_pin_without_rail_is_drawn_like_a_signal(kit):
     assert "USE CLOCK ;" in pin and "SHAPE ABUTMENT" not in pin and "LAYER Metal2" not in pin
 
 
-def test_too_dense_names_the_net(tmp_path):
+def failed_build(tmp_path, kit, name):
+    """The build's error for a layout case, which ends the first placement's own error."""
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     for suffix in (".spice", ".toml"):
-        shutil.copy(CASES / f"case_dense{suffix}", tmp_path / "cells")
-    with pytest.raises(build.BuildError, match=r"case_dense: net N\d finds no free Metal2 track among the 6 "
-                                               "between the rails in every one of the placements tried"):
-        build.build(tmp_path, ["case_dense"])
+        shutil.copy(CASES / f"{name}{suffix}", tmp_path / "cells")
+    with pytest.raises(build.BuildError) as error:
+        build.build(tmp_path, [name])
     assert not (tmp_path / "build").exists()
+    described, schematic = read(name)
+    with pytest.raises(route.Congestion) as first:
+        route.routing(described, schematic, place.place(described, schematic, kit), kit)
+    assert str(error.value) == f"{first.value} in every one of the placements tried"
+    return str(error.value)
+
+
+def test_too_dense_names_the_net(tmp_path, kit):
+    message = failed_build(tmp_path, kit, "case_dense")
+    found = re.fullmatch(r"case_dense: the densest column, at x = (\d+\.\d+) um, holds (\d+) trunks \(([\w, ]+)\), "
+                         r"which need \2 Metal2 tracks where only 6 lie between the rails \(columns in case_dense\.toml, "
+                         r"a list of \[nMOS, pMOS\] device-name pairs, can fix an order with fewer nets across a "
+                         r"column\), so net (\w+) finds no free track in every one of the placements tried", message)
+    assert found, message
+    count, nets, net = int(found[2]), found[3].split(", "), found[4]
+    assert count > 6 and len(nets) == count and net in nets
+
+
+def test_chained_trunks_are_no_density(tmp_path, kit):
+    message = failed_build(tmp_path, kit, "case_chain")
+    assert message == ("case_chain: the densest column, at x = 1.17 um, holds 2 trunks (N1, N2), which need 2 of the "
+                       "6 Metal2 tracks between the rails, so the cause is not density but the vertical constraints "
+                       "(which net must lie above which in a column) on 5 tracks and other trunks too close on 1 "
+                       "track, which leave net N7 no free track in every one of the placements tried")
+
+
+# Six trunks across one column of case_alone still fit its six tracks.
+@pytest.mark.parametrize("count, cause", [
+    (6, "which need 6 of the 6 Metal2 tracks between the rails, so the cause is not density but the vertical "
+        "constraints"),
+    (7, "which need 7 Metal2 tracks where only 6 lie between the rails (columns in case_alone.toml"),
+])
+def test_density_at_the_track_count(kit, count, cause):
+    span = {f"N{number}": (330, 750) for number in range(count)}
+    message = router(kit, "case_alone").crowded(span, ["N0"], {"N0": {"constraints": 6}})
+    assert f"the densest column, at x = 0.33 um, holds {count} trunks (N0, N1, N2, N3, N4, N5" in message
+    assert cause in message and message.endswith("net N0 no free track" if count == 6 else "net N0 finds no free track")
+
+
+CONSTRAINTS = "the vertical constraints (which net must lie above which in a column)"
+
+
+@pytest.mark.parametrize("refused, reasons", [
+    ({"trunks": 4, "constraints": 2}, f"other trunks too close on 4 tracks and {CONSTRAINTS} on 2 tracks"),
+    ({"trunks": 2, "constraints": 4}, f"{CONSTRAINTS} on 4 tracks and other trunks too close on 2 tracks"),
+    ({"metal1": 1, "trunks": 2, "constraints": 3},
+     f"{CONSTRAINTS} on 3 tracks, other trunks too close on 2 tracks and Metal1 of other nets fixed in its columns "
+     "on 1 track"),
+])
+def test_refusals_most_first(kit, refused, reasons):
+    message = router(kit, "case_alone").crowded({"N0": (330, 750)}, ["N0"], {"N0": refused})
+    assert "holds 1 trunk (N0), which needs 1 of the 6 Metal2 tracks" in message
+    assert message.endswith(f"so the cause is not density but {reasons}, which leave net N0 no free track")
+
+
+# Two columns hold unequal numbers of trunks, the busier one on either side.
+@pytest.mark.parametrize("mirror", [False, True])
+def test_densest_column(mirror):
+    span = {"A": (0, 400), "B": (400, 800), "C": (400, 1200), "D": (1200, 1600)}
+    xs = [0, 400, 800, 1200, 1600]
+    if mirror:
+        span = {key: (1600 - right, 1600 - left) for key, (left, right) in span.items()}
+    assert route.densest(span, xs) == ((1200, ["A", "B", "C"]) if mirror else (400, ["A", "B", "C"]))
+
+
+def test_densest_column_of_a_tie_is_the_leftmost():
+    assert route.densest({"A": (0, 400), "B": (800, 1200)}, [1200, 800, 400, 0]) == (0, ["A"])
+
+
+@pytest.mark.parametrize("span, xs, message", [
+    ({}, [0, 400], "no trunk or no column"),
+    ({"A": (0, 400)}, [], "no trunk or no column"),
+    ({"A": (400, 0)}, [0, 400], "trunk A ends left of its start"),
+    ({"A": (100, 300)}, [0, 400], "no trunk reaches any column"),
+])
+def test_densest_column_of_bad_spans(span, xs, message):
+    with pytest.raises(route.RouteError, match=message):
+        route.densest(span, xs)
 
 
 # ----------------------------------------------------------------------
@@ -174,10 +258,11 @@ SITES = {
     "case_alone":       5,
     "case_gate_vss":    5,
     "case_pcb_source":  4,
+    "case_stage90":     8,
 }
 
 # Layout cases that must stop the build
-FAILING = {"case_dense"}
+FAILING = {"case_dense", "case_chain"}
 
 
 @pytest.mark.parametrize("name", sorted(SITES))
@@ -219,11 +304,6 @@ BOX = (1000, 3000, 1400, 3200)
 def test_near_in_one_axis(other, near):
     assert route._near(BOX, other, GAP) is near
     assert route._near(other, BOX, GAP) is near
-
-
-def router(kit, name):
-    described, schematic = read(name)
-    return route.Router(described, schematic, kit, place.place(described, schematic, kit), [])
 
 
 # Columns 0 and 1 of case_alone are a contact and a gate, whose devices
