@@ -2,42 +2,68 @@
 # Makefile   librampcell build and test
 # ======================================================================
 
-PYTHON      ?= python3
+VENV         = .venv
+INSTALLED    = $(VENV)/installed
+PYTHON      ?= $(VENV)/bin/python
 JOBS        ?= 4
 CELLS        = $(basename $(notdir $(wildcard cells/*.toml)))
 # The tree's own package is run, never an installed copy, so that a
 # fault planted in a copy of the project is what gets built.
 LIBRAMPCELL  = PYTHONPATH=$(CURDIR) $(PYTHON) -m librampcell
 
-.PHONY: all views extract characterise models cell cases update-views test pytest signoff clean
+# Dependencies and test extra of pyproject.toml, one a line
+REQUIREMENTS = import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+               print(*project["dependencies"], *project["optional-dependencies"]["test"], sep="\n")
+
+.PHONY: all venv views extract characterise models cell cases update-views test pytest signoff clean
 
 all: views extract characterise models
 
-views:
+# ----------------------------------------------------------------------
+# Virtual environment
+# ----------------------------------------------------------------------
+
+# The venv sees the system's site, where klayout is.  The project itself
+# is not installed, because an editable install fetches setuptools and
+# wheel, which the project never imports.
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	@start=$$(date +%s); \
+	python3 -m venv --system-site-packages $(VENV) && \
+	$(VENV)/bin/python -c '$(REQUIREMENTS)' > $(VENV)/requirements.txt && \
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check --no-cache-dir -r $(VENV)/requirements.txt && \
+	touch $@ && echo "venv took $$(( $$(date +%s) - start )) s"
+
+# Make remakes an order-only stamp too when pyproject.toml is newer.
+# Signoff's faults run make cell in a copy of the project, so make cell
+# takes a venv that is there as it stands, whatever the file times.
+VENV_MISSING = $(if $(wildcard $(INSTALLED)),,$(INSTALLED))
+
+# ----------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------
+
+views: | $(INSTALLED)
 	@start=$$(date +%s); $(LIBRAMPCELL) build && echo "views took $$(( $$(date +%s) - start )) s"
 
 extract: views
-	signoff extract signoff/rampcell.toml $(CELLS) -j $(JOBS) --out build/extract --to build/extracted
+	@start=$$(date +%s); \
+	signoff extract signoff/rampcell.toml $(CELLS) -j $(JOBS) --out build/extract --to build/extracted && \
+	echo "extract took $$(( $$(date +%s) - start )) s"
 
-characterise: extract
+characterise: extract | $(INSTALLED)
 	@start=$$(date +%s); $(LIBRAMPCELL) characterise -j $(JOBS) && \
 	echo "characterisation took $$(( $$(date +%s) - start )) s"
 
-models: characterise
-	$(LIBRAMPCELL) models
+models: characterise | $(INSTALLED)
+	@start=$$(date +%s); $(LIBRAMPCELL) models && echo "models took $$(( $$(date +%s) - start )) s"
 
 # One cell only, for faults and quick edits: make cell CELL=rc_tginv0_1.
 # Its Verilog and Liberty take the characterisation already in build/.
-cell:
+cell: | $(VENV_MISSING)
 	$(LIBRAMPCELL) build $(CELL)
 	$(LIBRAMPCELL) models
-
-# Layout cases of the router, judged by their own scratch configuration
-CASES = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source case_stage90
-
-cases: views
-	$(LIBRAMPCELL) build --cells tests/cases/layout --out build/cases $(CASES)
-	signoff run tests/cases/layout/scratch.toml --only drc,lvs
 
 # Copy the built LEF, Verilog and Liberty over the committed ones
 update-views: all
@@ -45,9 +71,25 @@ update-views: all
 	cp build/verilog/*.v verilog/
 	cp build/lib/*.lib lib/
 
+# ----------------------------------------------------------------------
+# Layout cases of the router
+# ----------------------------------------------------------------------
+
+CASES = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source case_stage90
+
+cases: views | $(INSTALLED)
+	@start=$$(date +%s); \
+	$(LIBRAMPCELL) build --cells tests/cases/layout --out build/cases $(CASES) && \
+	signoff run tests/cases/layout/scratch.toml --only drc,lvs && \
+	echo "cases took $$(( $$(date +%s) - start )) s"
+
+# ----------------------------------------------------------------------
+# Test
+# ----------------------------------------------------------------------
+
 test: pytest signoff
 
-pytest:
+pytest: | $(INSTALLED)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "pytest took $$(( $$(date +%s) - start )) s"
 
 signoff:

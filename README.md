@@ -12,26 +12,33 @@ and writes GDS, LEF, Verilog and Liberty.
 
 On a fresh machine, from the project root:
 
-    make          # layout, extraction, characterisation and models of every cell, into build/
+    make          # venv, then layout, extraction, characterisation and models of every cell, into build/
     make test     # pytest, then signoff run signoff/rampcell.toml
 
-`make` runs four steps, which can also be run alone, as listed in the
-following table.
+`make` first makes a virtual environment in .venv, which also sees the
+system's Python packages, and installs there the dependencies listed in
+pyproject.toml, with its test extra. The project itself is not installed.
+Every target runs the package of the tree, and pytest takes it from the
+project root. `make` then runs the four steps of the following table. Each
+step can be run alone, and runs the steps above it first.
 
 | step | command | writes |
 |---|---|---|
-| views | `librampcell build [CELL ...]` | build/gds/, build/lef/ |
-| extract | `signoff extract signoff/rampcell.toml CELL ...` | build/extracted/NAME.spice |
-| characterise | `librampcell characterise -j N [CELL ...]` | build/characterise/NAME.CORNER.json |
-| models | `librampcell models` | build/verilog/, build/lib/ |
+| views | `make views` | build/gds/, build/lef/ |
+| extract | `make extract` | build/extracted/NAME.spice |
+| characterise | `make characterise` | build/characterise/NAME.CORNER.json |
+| models | `make models` | build/verilog/, build/lib/ |
 
-`librampcell build` writes nothing if any named cell fails. `make cell
-CELL=NAME` remakes one cell's layout and then every model from the
-characterisations already in build/. `make cases` builds the router's layout
-cases of tests/cases/layout/ into build/cases/ and runs signoff's drc and lvs
-on them with their own scratch configuration. `make update-views` copies the built LEF,
-Verilog and Liberty over the committed copies in lef/, verilog/ and lib/.
-`JOBS=N` sets the number of ngspice runs at a time (default 4).
+The views step writes nothing if any cell fails. `make cell CELL=NAME` remakes
+one cell's layout and then every model from the characterisations already in
+build/. `make cases` builds the router's layout cases of tests/cases/layout/
+into build/cases/ and runs signoff's drc and lvs on them with their own scratch
+configuration. `make update-views`
+copies the built LEF, Verilog and Liberty over the committed copies in lef/,
+verilog/ and lib/. `JOBS=N` sets the number of ngspice runs at a time
+(default 4). Options that no target takes are given to the package in the
+venv, for example `.venv/bin/python -m librampcell characterise --corner tt
+rc_tginv0_1`.
 
 There is one Liberty file for each corner, rampcell_tt_1p20V_25C.lib and
 rampcell_ss_1p08V_125C.lib, written from the project's own ngspice runs on the
@@ -44,6 +51,7 @@ The following tools must be on the machine.
 
 | tool | used for |
 |---|---|
+| Python 3.11 or later with its venv module | synthesiser, characteriser and tests |
 | `signoff` | sign-off of the library (DRC, abutment, LVS, extraction, LEF, logic, Liberty, benches, faults) |
 | KLayout with its Python module `klayout.db` | geometry and GDS |
 | ngspice | characterisation, and called by `signoff` |
