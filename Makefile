@@ -75,19 +75,24 @@ update-views: all
 # Layout cases of the router
 # ----------------------------------------------------------------------
 
-CASES = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source case_stage90
+CASES        = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source case_stage90
+# Signoff exits 1 on a failure, but a failure that signoff/pending lists
+# still ends in SIGNOFF PARTIAL with exit 0, so both checks must pass.
+CASES_PASSED = ^SIGNOFF PARTIAL [^:]*: 2 passed; not run:
 
 cases: views | $(INSTALLED)
 	@start=$$(date +%s); \
-	$(LIBRAMPCELL) build --cells tests/cases/layout --out build/cases $(CASES) && \
-	signoff run tests/cases/layout/scratch.toml --only drc,lvs && \
-	echo "cases took $$(( $$(date +%s) - start )) s"
+	$(LIBRAMPCELL) build --cells tests/cases/layout --out build/cases $(CASES) || exit 1; \
+	signoff run tests/cases/layout/scratch.toml --only drc,lvs > build/cases/signoff.txt 2>&1; \
+	status=$$?; cat build/cases/signoff.txt; \
+	echo "cases took $$(( $$(date +%s) - start )) s"; \
+	[ $$status -eq 0 ] && tail -n 1 build/cases/signoff.txt | grep -qE '$(CASES_PASSED)'
 
 # ----------------------------------------------------------------------
 # Test
 # ----------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest cases signoff
 
 pytest: | $(INSTALLED)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q && echo "pytest took $$(( $$(date +%s) - start )) s"

@@ -13,7 +13,7 @@ and writes GDS, LEF, Verilog and Liberty.
 On a fresh machine, from the project root:
 
     make          # venv, then layout, extraction, characterisation and models of every cell, into build/
-    make test     # pytest, then signoff run signoff/rampcell.toml
+    make test     # pytest, the router's layout cases, then signoff run signoff/rampcell.toml
 
 `make` first makes a virtual environment in .venv, which also sees the
 system's Python packages, and installs there the dependencies listed in
@@ -33,7 +33,7 @@ The views step writes nothing if any cell fails. `make cell CELL=NAME` remakes
 one cell's layout and then every model from the characterisations already in
 build/. `make cases` builds the router's layout cases of tests/cases/layout/
 into build/cases/ and runs signoff's drc and lvs on them with their own scratch
-configuration. `make update-views`
+configuration, and it fails unless both checks pass. `make update-views`
 copies the built LEF, Verilog and Liberty over the committed copies in lef/,
 verilog/ and lib/. `JOBS=N` sets the number of ngspice runs at a time
 (default 4). Options that no target takes are given to the package in the
