@@ -202,11 +202,11 @@ workers.
 Figures that the arcs check does not simulate again are compared with a second
 calculation by tests/test_characterise.py, at tt on the extracted rc_tginv0_1
 unless the row names ss. The results on the layout of this release are listed
-in the following table. ``python3 -m pytest tests/test_characterise.py``, run
-after ``make``, writes both sides of each comparison to
-build/second_calculations.txt, and ``python3 doc/second_calculations.py``
-fills the table and the note below it from that file. The bounds are those
-that the tests hold in every CI run.
+in the following table. ``.venv/bin/python -m pytest
+tests/test_characterise.py``, run after ``make``, writes both sides of each
+comparison to build/second_calculations.txt, and ``python3
+doc/second_calculations.py`` fills the table and the note below it from that
+file. The bounds are those that the tests hold in every CI run.
 
 .. begin second calculations
 

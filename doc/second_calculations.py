@@ -15,7 +15,7 @@ END      = ".. end second calculations"
 HEADINGS = ("Figure", "Characteriser", "Second calculation", "Bound")
 WRAP     = (32, 14, 30, 6)
 LINE     = 78
-RERUN    = "run make, then python3 -m pytest tests/test_characterise.py"
+RERUN    = "run make, then .venv/bin/python -m pytest tests/test_characterise.py"
 
 
 def read(path):
