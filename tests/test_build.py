@@ -63,20 +63,15 @@ def test_port_with_no_device_is_a_pin_alone(tmp_path):
     assert not view.drawing.on("pSD")
 
 
-def test_net_in_both_cases_is_one_net(tmp_path):
-    made = build.build(project(tmp_path, "rc_mixedcase_1"))
-    mixed, library = made["rc_mixedcase_1"].drawing, made["rc_tginv0_1"].drawing
-    assert mixed.shapes == library.shapes
-    assert mixed.labels == library.labels
-    assert made["rc_mixedcase_1"].lef.replace("rc_mixedcase_1", "rc_tginv0_1") == made["rc_tginv0_1"].lef
-
-
-def test_lower_case_ports_match_the_description(tmp_path):
-    made = build.build(project(tmp_path, "rc_lowercase_1"))
-    lower, library = made["rc_lowercase_1"].drawing, made["rc_tginv0_1"].drawing
-    assert lower.shapes == library.shapes
-    assert lower.labels == library.labels
-    assert made["rc_lowercase_1"].lef.replace("rc_lowercase_1", "rc_tginv0_1") == made["rc_tginv0_1"].lef
+# Nets in both cases, and ports all in lower case against the description's
+# upper-case pins, draw rc_tginv0_1 itself.
+@pytest.mark.parametrize("case", ["rc_mixedcase_1", "rc_lowercase_1"])
+def test_spelling_of_nets_leaves_the_layout(tmp_path, case):
+    made = build.build(project(tmp_path, case))
+    spelt, library = made[case].drawing, made["rc_tginv0_1"].drawing
+    assert spelt.shapes == library.shapes
+    assert spelt.labels == library.labels
+    assert made[case].lef.replace(case, "rc_tginv0_1") == made["rc_tginv0_1"].lef
 
 
 def test_rail_the_template_lacks_writes_nothing(tmp_path):
