@@ -106,7 +106,7 @@ def draw(cell, router, found):
                             pin=router.role(net) == "signal")
 
     # Metal2 trunks and the straps of far phase terminals
-    for box, net in router.metal2()[len(router.rails):]:
+    for box, net in router.trunk_metal2():
         drawing.add("Metal2", *box, net)
 
     # Pin labels on their landings
@@ -129,12 +129,12 @@ def check_contacts(drawing, rules):
                    for other in poly):
                 continue
             raise route.RouteError(f"{drawing.name}: the contact at x = {(left + right) // 2} nm, "
-                             f"y = {(bottom + top) // 2} nm is not enclosed by any diffusion by Cnt.c")
+                                   f"y = {(bottom + top) // 2} nm is not enclosed by any diffusion by Cnt.c")
         for other in poly:
             if other.box[1] < top and bottom < other.box[3] and \
                     other.box[0] < right + rules["Cnt_f"] and left - rules["Cnt_f"] < other.box[2]:
                 raise route.RouteError(f"{drawing.name}: the contact at x = {(left + right) // 2} nm, "
-                                 f"y = {(bottom + top) // 2} nm lies closer than Cnt.f to a gate")
+                                       f"y = {(bottom + top) // 2} nm lies closer than Cnt.f to a gate")
 
 
 # ----------------------------------------------------------------------

@@ -523,11 +523,14 @@ class Router:
         return low, high
 
     def metal2(self):
-        """Every Metal2 box with its net: rails, trunks and phase straps."""
+        """Every Metal2 box with its net: rails, then trunks and phase straps."""
+        half = template.CLOCK_RAIL_WIDTH // 2
+        rails = [((0, y - half, self.width, y + half), net) for net, y in self.rails.items()]
+        return rails + self.trunk_metal2()
+
+    def trunk_metal2(self):
+        """The Metal2 that the router adds to the rails, each box with its net."""
         boxes = []
-        for net, y in self.rails.items():
-            half = template.CLOCK_RAIL_WIDTH // 2
-            boxes.append(((0, y - half, self.width, y + half), net))
         for key, ((left, right), y) in self.trunks.items():
             net = key.split("~")[0]
             half = self.rules["Mn_a"] // 2
