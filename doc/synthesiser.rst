@@ -62,9 +62,9 @@ the kit's netlists. Net and device names are compared without case, as SPICE
 does, so y and Y are one net. The description's pins are matched to the ports
 without case as well, and every view takes the description's spelling, so a
 schematic written in lower case (tests/cases/cells/rc_lowercase_1) gives the
-same layout as rc_tginv0_1. signoff's LVS accepts the upper-case labels
-against the lower-case schematic. Two pins that differ only in case are
-refused.
+same layout as rc_tginv0_1. In a scratch run of ``signoff run --only
+drc,lvs,lef`` on that cell, LVS accepted the upper-case labels against the
+lower-case schematic. Two pins that differ only in case are refused.
 
 Before any geometry, the placer holds every width to its diffusion row, on the
 kit's 5 nm grid. The limits follow from the template and the kit's rules, as
@@ -175,6 +175,8 @@ case_dogleg        drains that cross between the rows      2.88 um     14.52 um2
 case_alone         a pMOS with no nMOS on its gate net     2.40 um     12.10 um2
 case_gate_vss      an nMOS gate tied to VSS                2.40 um     12.10 um2
 case_pcb_source    a pMOS whose source is PCB              1.92 um     9.68 um2
+case_stage90       a 2N-2N2P stage on PC90, a clock pin    3.84 um     19.35 um2
+                   with no rail
 case_dense         16 nMOS on 10 nets that cross           none        none
 case_chain         7 trunks, each above the one before,    none        none
                    with at most 2 across any column
@@ -184,12 +186,13 @@ case_dense stops the build because its densest column, at x = 4.125 um,
 holds 8 trunks, and net N3 finds no track. case_chain stops it with net N7,
 which the vertical constraints keep off 5 tracks and the trunk of N6 off the
 sixth, while no column holds more than 2 trunks. ``make cases`` builds the
-other five into build/cases/ and runs ``signoff run
+other six into build/cases/ and runs ``signoff run
 tests/cases/layout/scratch.toml --only drc,lvs``, a scratch configuration of
-the cases and rc_tap_1 that is never the library's. That run passed drc for
-all 6 cells and lvs for all 12 items, the 16-device flip-flop included.
-``lef``, ``abutment`` and ``original`` of the same cases also passed in a
-scratch run. No case was simulated.
+the cases and rc_tap_1 that is never the library's, and ``make test`` fails
+when that run does not pass. In the .ci/run of this release it passed drc for
+all 7 cells and lvs for all 14 items, the 16-device flip-flop included.
+``lef``, ``abutment`` and ``original`` of the cases other than case_stage90
+also passed in an earlier scratch run, and were not run on case_stage90. No case was simulated.
 
 4. Rule values
 ==============
