@@ -650,3 +650,26 @@ def test_drive_table_right_everywhere():
     outcome = {"np_chain": (study.np_chain(), outcome_of({}))}
     rows = {(row[0], row[1]): row[2:] for row in study.drive_rows(outcome)}
     assert rows["rc_ninv_1", "rc_pinv_1 A"] == ["yes", "np_chain", "-"]
+
+
+# ----------------------------------------------------------------------
+# Worst margin of a row
+# ----------------------------------------------------------------------
+
+def result_of(lowest_one, highest_zero, wrong=0):
+    return gates.Result(wrong, {}, gates.Level(lowest_one, "y", 0), gates.Level(highest_zero, "y", 1), {}, {}, ())
+
+
+@pytest.mark.parametrize("lowest_one, highest_zero, margin", [(0.95, 0.02, 0.05), (0.99, 0.07, 0.03)])
+def test_margin_is_the_lesser_side(lowest_one, highest_zero, margin):
+    assert result_of(lowest_one, highest_zero).margin == near(margin)
+
+
+@pytest.mark.parametrize("first, second, worst", [((0.95, 0.0), (0.92, 0.0), 1), ((0.92, 0.0), (0.95, 0.0), 0)])
+def test_summary_takes_the_worst_condition(first, second, worst):
+    results = [result_of(*first, wrong=1), result_of(*second, wrong=2)]
+    assert study.summary(results) == (3, worst)
+
+
+def test_summary_of_a_failed_run_fails():
+    assert study.summary([result_of(0.95, 0.0), "ngspice returned 1"]) == (None, "ngspice returned 1")
