@@ -246,3 +246,93 @@ following table.
      - A scratch ``--only logic`` run of that model on the schematic, then
        logic, liberty and arcs of rc_tgo21ai_1 at tt and ss. rc_tginv0_1
        keeps its three-state model until its clamp is added.
+
+4. Clocked gates on the schematic
+=================================
+
+The clocked-gate study (studies/gates/, reported in Clocked gates on the
+schematic) answers five findings of the third and fifth rounds of the
+librampcell design review (its sections 5 and 7), on the clamps of the
+transmission gates, the pairs that feed them and the order in which their
+inputs settle. They are listed in the following table. Every figure comes
+from ``python -m studies.gates.run``, as that report gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 27 7 24 25
+
+   * - No.
+     - Origin
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4.1
+     - librampcell design review, section 5.1
+     - The pMOS clamp of rc_tginv1_1, the mirror of rc_tginv0_1's, is too
+       weak to hold its 1 at ss and 100 MHz.
+     - high
+     - The clamp, returned to PC, was sized together with the gate's pMOS at
+       tt and ss and 1, 10 and 100 MHz, with A from rc_ninv_1, A_N from
+       rc_pinv_1 and an rc_pinv_1 load. Every clamp of 0.3 um length was
+       wrong at ss and 100 MHz, and the cell takes 1.0 by 0.13 um (margin
+       0.086 VDD there).
+     - The sizing table of rc_tginv1_1 (Clocked gates on the schematic,
+       section 4.2). Not built yet: tg_trapezoid and tg_into_np on the
+       extracted netlist (pending ``rampcell:spec:tg_wrong_100mhz`` and
+       ``rampcell:spec:tg_into_np_wrong``).
+   * - 4.2
+     - librampcell design review, section 5.3
+     - A bench fed by ideal pairs hides the late complement that rc_ninv_1
+       makes, which lifts the 0 of rc_tginv0_1 at ss and 100 MHz.
+     - high
+     - Every circuit of the study makes its pairs with rc_ninv_1 and
+       rc_pinv_1 on the same clocks, and only the first stage is fed from
+       the ideal base-0 source.
+     - The circuits of studies/gates/run.py and every table of Clocked gates
+       on the schematic. Not built yet: tg_trapezoid and tg_into_np, which
+       must build their pairs the same way.
+   * - 4.3
+     - librampcell design review, section 7.1
+     - The clock-gated gates are the paper's predischarge circuit fed with a
+       base-0 input, not its transmission gates with complete-inverse
+       controls.
+     - high
+     - The cells keep the paper's controls, and only the clamp returns to
+       the opposite clock. The clamp-to-rail and clock-gated forms are study
+       rows with their levels and energy.
+     - The forms table (Clocked gates on the schematic, section 5), in which
+       every form is right at tt and ss from 1 to 100 MHz and the clamp to a
+       rail draws far more from its sources than the other two.
+   * - 4.4
+     - librampcell design review, section 7.2
+     - A domino output settles late in the PC ramp, so a transmission gate
+       that it drives on the same clock follows the clock the wrong way, and
+       rc_ninv_1 into rc_tginv1_1 into rc_pinv_1 was wrong in 11 of 18
+       cycles.
+     - high
+     - Each domino gate carries a clamp gated by its input (a pMOS from VDD
+       in rc_ninv_1, an nMOS to VSS in rc_pinv_1), which mends that stage at
+       tt and ss from 1 to 100 MHz. The compositions that still fail are
+       listed with their figures and the changes tried on them, and the
+       drive table names each of their edges.
+     - The domino-clamp, composition, drive and mending tables of Clocked
+       gates on the schematic (sections 3 and 6). Still failing there, at ss
+       and 100 MHz only: rc_pinv_1 into rc_tginv0_1, and the four-stage
+       rc_tginv1_1 chain. Not built yet: tg_into_np and tg_trapezoid on the
+       extracted netlist.
+   * - 4.5
+     - librampcell design review, section 7.3
+     - A base-0 input left floating between the rails while PC is low turns
+       on a clamp returned to PCB, which conducts into Y while the gate's
+       nMOS holds it at PC.
+     - high
+     - Every output that can drive a transmission-gate input is held at its
+       base level while PC is low. The transmission and domino gates drive
+       their outputs in every state, so only the flip-flop outputs remain,
+       and the flip-flop study must show a last-stage clamp or keeper.
+     - The parked table of Clocked gates on the schematic (section 7), with
+       the PC and PCB currents of a parked rc_tginv0_1 with A at 0.42 V and
+       0.48 V. Not built yet: the flip-flop study's park runs with
+       transmission-gate loads and the standby bench (pending
+       ``rampcell:spec:standby_rc_dff_1`` and the other standby rows).
