@@ -289,14 +289,19 @@ def deck(circuit, corner, mhz, points=POINTS, models=None):
 FAILURE = re.compile(r"^\s*(Error|error:|Fatal|.*Timestep too small|.*simulation\(s\) aborted|.*ignored)", re.M)
 
 
-def simulate(folder, text, timeout=3600):
-    """Run one deck in a folder of its own and return the path of its data."""
+def _prepare(folder, text):
+    """A run folder with the deck and the kit's .spiceinit, and the environment of its ngspice."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    return folder, dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def simulate(folder, text, timeout=3600):
+    """Run one deck in a folder of its own and return the path of its data."""
+    folder, environment = _prepare(folder, text)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder, env=environment,
                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=timeout)
@@ -314,12 +319,7 @@ def simulate(folder, text, timeout=3600):
 
 def operating_point(folder, text, names):
     """Values that an operating-point deck prints, by name."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    folder, environment = _prepare(folder, text)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=600)

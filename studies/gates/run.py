@@ -222,34 +222,27 @@ def size_text(width, length):
     return f"{width:g} x {length:g}"
 
 
-def sizing0(workers, points):
-    grid = []
-    for nmos in (0.3, 0.4, 0.55, 0.74):
-        for clamp in ((0.15, 0.13), (0.15, 0.5), (0.15, 1.0), (0.3, 0.13), (0.3, 0.3), (0.6, 0.3)):
-            grid.append(((f"{nmos:g}", size_text(*clamp)), {"XMN": (nmos, 0.13), "XMC": clamp}))
-    labels, results, rows = sweep("sizing0", "rc_tginv0_1 sizes", lambda sizes: base0_stage(sizes=sizes), grid,
-                                  workers, points)
-    header = ["nMOS w um", "clamp w x l um", "wrong", "worst margin", "at", "net fJ tt 1 MHz"]
-    write("sizing0", "rc_tginv0_1 sizes", rst(header, rows))
+def sizing(name, title, build, device, widths, clamps, workers, points):
+    """The gate's device of the given widths against each clamp, on the stage that build makes."""
+    grid = [((f"{width:g}", size_text(*clamp)), {device: (width, 0.13), "XMC": clamp})
+            for width in widths for clamp in clamps]
+    labels, results, rows = sweep(name, title, lambda sizes: build(sizes=sizes), grid, workers, points)
+    kind = "nMOS" if device == "XMN" else "pMOS"
+    header = [f"{kind} w um", "clamp w x l um", "wrong", "worst margin", "at", "net fJ tt 1 MHz"]
+    write(name, title, rst(header, rows))
     detail = [row for index, label in enumerate(labels)
               for row in condition_rows(label, results[index * 6:(index + 1) * 6])]
-    write("sizing0_runs", "rc_tginv0_1 sizes, every run", rst(["nMOS w um", "clamp w x l um"] + CONDITION_HEADER,
-                                                               detail))
+    write(f"{name}_runs", f"{title}, every run", rst(header[:2] + CONDITION_HEADER, detail))
+
+
+def sizing0(workers, points):
+    sizing("sizing0", "rc_tginv0_1 sizes", base0_stage, "XMN", (0.3, 0.4, 0.55, 0.74),
+           ((0.15, 0.13), (0.15, 0.5), (0.15, 1.0), (0.3, 0.13), (0.3, 0.3), (0.6, 0.3)), workers, points)
 
 
 def sizing1(workers, points):
-    grid = []
-    for pmos in (0.3, 0.45, 0.6, 0.74):
-        for clamp in ((0.3, 0.3), (0.6, 0.3), (0.6, 0.13), (1.0, 0.13), (1.0, 0.3), (1.5, 0.13)):
-            grid.append(((f"{pmos:g}", size_text(*clamp)), {"XMP": (pmos, 0.13), "XMC": clamp}))
-    labels, results, rows = sweep("sizing1", "rc_tginv1_1 sizes", lambda sizes: base1_stage(sizes=sizes), grid,
-                                  workers, points)
-    header = ["pMOS w um", "clamp w x l um", "wrong", "worst margin", "at", "net fJ tt 1 MHz"]
-    write("sizing1", "rc_tginv1_1 sizes", rst(header, rows))
-    detail = [row for index, label in enumerate(labels)
-              for row in condition_rows(label, results[index * 6:(index + 1) * 6])]
-    write("sizing1_runs", "rc_tginv1_1 sizes, every run", rst(["pMOS w um", "clamp w x l um"] + CONDITION_HEADER,
-                                                               detail))
+    sizing("sizing1", "rc_tginv1_1 sizes", base1_stage, "XMP", (0.3, 0.45, 0.6, 0.74),
+           ((0.3, 0.3), (0.6, 0.3), (0.6, 0.13), (1.0, 0.13), (1.0, 0.3), (1.5, 0.13)), workers, points)
 
 
 def holding(workers, points):
