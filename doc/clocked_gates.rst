@@ -41,6 +41,19 @@ rc_tgo21ai_1  XCB1              Y, clamp     B1                 0.6 / 0.13  clam
 rc_tgo21ai_1  XCA1, XCA2        clamp, PCB   A1, A2             0.6 / 0.13  clamp network returned to PCB
 ============  ================  ===========  =================  ==========  ==============================
 
+The worst margin of each cell in its own sizing circuit, over tt and ss and
+1, 10 and 100 MHz, is given in the following table with the table of this
+report that holds it. The margin is defined in section 2.
+
+=======================  ============  ==========  ================================
+Cell                     Worst margin  Condition   Table
+=======================  ============  ==========  ================================
+rc_tginv0_1              0.090 VDD     ss 100 MHz  sizing of rc_tginv0_1 (4.1)
+rc_tginv1_1              0.086 VDD     ss 100 MHz  sizing of rc_tginv1_1 (4.2)
+rc_tgo21ai_1             0.058 VDD     ss 100 MHz  clamp network (4.3)
+rc_ninv_1 and rc_pinv_1  0.089 VDD     ss 100 MHz  np_chain in the compositions (6)
+=======================  ============  ==========  ================================
+
 Every output of these cells is driven in every state: a transmission-gate
 output by its gate or its clamp, and a domino output by its evaluating device,
 its precharge device or its clamp. Their models therefore have no three-state
