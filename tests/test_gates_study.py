@@ -673,3 +673,14 @@ def test_summary_takes_the_worst_condition(first, second, worst):
 
 def test_summary_of_a_failed_run_fails():
     assert study.summary([result_of(0.95, 0.0), "ngspice returned 1"]) == (None, "ngspice returned 1")
+
+
+def test_table_of_a_failed_run_keeps_its_columns():
+    rows = study.condition_rows(("rc_tginv0_1",), ["ngspice returned 1"] * len(study.CONDITIONS))
+    text = study.rst(["cell"] + study.CONDITION_HEADER, rows)
+    assert text.count("failed") == len(study.CONDITIONS)
+
+
+def test_table_with_a_short_row_fails():
+    with pytest.raises(ValueError, match="a row of 1 cells under 2 headings"):
+        study.rst(["cell", "wrong"], [["rc_tginv0_1"]])

@@ -5,6 +5,8 @@
 import json
 import pathlib
 
+from studies.gates.run import rst
+
 ROOT   = pathlib.Path(__file__).resolve().parents[2]
 REPORT = ROOT / "build" / "signoff" / "models" / "report.json"
 HEADER = ("cell", "corner", "model", "result", "signoff's message")
@@ -19,19 +21,12 @@ def rows(report):
         yield cell, corner, model, RESULT[item["status"]], item["text"]
 
 
-def table(lines):
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    text = ["  ".join(value.ljust(width) for value, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join([rule, text[0], rule, *text[1:], rule])
-
-
 def main():
     report = json.loads(REPORT.read_text())
-    lines = [HEADER, *rows(report)]
-    if len(lines) == 1:
+    found = list(rows(report))
+    if not found:
         raise SystemExit(f"{REPORT}: the logic check has no items")
-    print(table(lines))
+    print(rst(HEADER, found), end="")
 
 
 if __name__ == "__main__":

@@ -145,6 +145,8 @@ def fj(value):
 
 def rst(header, rows):
     """A simple reStructuredText table."""
+    if short := next((row for row in rows if len(row) != len(header)), None):
+        raise ValueError(f"a row of {len(short)} cells under {len(header)} headings: {short}")
     cells = [header] + [[str(value) for value in row] for row in rows]
     widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -178,7 +180,7 @@ def condition_rows(label, results, whole=False):
     rows = []
     for (corner, mhz), result in zip(CONDITIONS, results):
         if isinstance(result, str):
-            rows.append([*label, corner, mhz, "failed", result[:60], "", "", "", "", ""])
+            rows.append([*label, corner, mhz, "failed", result[:60], "", "", "", "", "", ""])
             continue
         energy = result.energy if whole else result.measured
         rows.append([*label, corner, mhz, result.wrong, level(result.lowest_one), level(result.highest_zero),
