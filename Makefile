@@ -75,7 +75,7 @@ update-views: all
 # Layout cases of the router
 # ----------------------------------------------------------------------
 
-CASES        = case_dff16 case_dogleg case_alone case_gate_vss case_pcb_source case_stage90
+CASES        = case_dff16 case_dff24 case_dff26 case_dogleg case_alone case_gate_vss case_pcb_source case_stage90
 # Signoff exits 1 on a failure, but a failure that signoff/pending lists
 # still ends in SIGNOFF PARTIAL with exit 0, so both checks must pass.
 CASES_PASSED = ^SIGNOFF PARTIAL [^:]*: 2 passed; not run:

@@ -170,6 +170,10 @@ Case               Exercises                               Width       Area
 =================  ======================================  ==========  ==========
 case_dff16         two 2N-2N2P stages with clamps, the     11.04 um    55.64 um2
                    master's pMOS sources on PCB
+case_dff24         four 2N-2N2P stages on PC90, PCB,       13.92 um    70.16 um2
+                   PC270 and PC, without clamps
+case_dff26         case_dff24 with two clamps on the       15.84 um    79.83 um2
+                   last stage, gated by PCB
 case_dogleg        drains that cross between the rows      2.88 um     14.52 um2
                    in every order without a break
 case_alone         a pMOS with no nMOS on its gate net     2.40 um     12.10 um2
@@ -182,11 +186,21 @@ case_chain         7 trunks, each above the one before,    none        none
                    with at most 2 across any column
 =================  ======================================  ==========  ==========
 
+The four-phase flip-flops case_dff24 and case_dff26 are the schematics of
+studies/flop/cells/rc_dff_4p.spice and rc_dff_1.spice under the case names.
+case_dff24 is as wide as sg13g2_dfrbp_1 (13.92 um by 3.78 um, 52.62 um2 in
+the kit LEF) and case_dff26 is 1.92 um wider, but the 5.04 um row makes
+their areas 1.33 and 1.52 times that of sg13g2_dfrbp_1. Their widths and
+areas are the LEF SIZE of a build of all eight buildable cases into
+build/cases/, and ``signoff run tests/cases/layout/scratch.toml --only
+drc,lvs -j 1`` on that build passed drc for all 9 cells and lvs for all 18
+items, both four-phase flip-flops included.
+
 case_dense stops the build because its densest column, at x = 4.125 um,
 holds 8 trunks, and net N3 finds no track. case_chain stops it with net N7,
 which the vertical constraints keep off 5 tracks and the trunk of N6 off the
 sixth, while no column holds more than 2 trunks. ``make cases`` builds the
-other six into build/cases/ and runs ``signoff run
+other eight into build/cases/ and runs ``signoff run
 tests/cases/layout/scratch.toml --only drc,lvs``, a scratch configuration of
 the cases and rc_tap_1 that is never the library's, and ``make test`` fails
 when that run does not pass. In the .ci/run of this release it passed drc for

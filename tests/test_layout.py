@@ -46,8 +46,8 @@ def near(box, other, gap):
 # Pin landings
 # ----------------------------------------------------------------------
 
-LAID = ["rc_tginv0_1", "rc_tgo21ai_1", "case_dff16", "case_dogleg", "case_alone", "case_gate_vss", "case_pcb_source",
-        "case_stage90"]
+LAID = ["rc_tginv0_1", "rc_tgo21ai_1", "case_dff16", "case_dff24", "case_dff26", "case_dogleg", "case_alone",
+        "case_gate_vss", "case_pcb_source", "case_stage90"]
 
 
 @pytest.mark.parametrize("name", LAID)
@@ -254,6 +254,8 @@ SITES = {
     "rc_tginv0_1":      3,
     "rc_tgo21ai_1":    12,
     "case_dff16":      23,
+    "case_dff24":      29,
+    "case_dff26":      33,
     "case_dogleg":      6,
     "case_alone":       5,
     "case_gate_vss":    5,

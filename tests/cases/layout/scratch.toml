@@ -8,7 +8,7 @@ kind = "cells"
 kit  = "ihp-sg13g2"
 
 [library]
-cells     = ["rc_tap_1", "case_dff16", "case_dogleg", "case_alone", "case_gate_vss", "case_pcb_source", "case_stage90"]
+cells     = ["rc_tap_1", "case_dff16", "case_dff24", "case_dff26", "case_dogleg", "case_alone", "case_gate_vss", "case_pcb_source", "case_stage90"]
 layout    = "build/cases/gds/{cell}.gds"
 schematic = "tests/cases/layout/{cell}.spice"
 lef       = ["build/cases/lef/{cell}.lef", "build/cases/lef/rampsite.lef"]
