@@ -1,0 +1,30 @@
+* ======================================================================
+* rc_dff_4p.spice      four 2N-2N2P stages without clamps
+* ======================================================================
+
+.subckt rc_dff_4p D D_N PC PC90 PCB PC270 Q Q_N VDD VSS
+XAP1 S1 S1_N PC90 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XAP2 S1_N S1 PC90 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XAN1 S1_N D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XAN2 S1 D_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XAX1 S1_N S1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XAX2 S1 S1_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBP1 S2 S2_N PCB VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBP2 S2_N S2 PCB VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XBN1 S2_N S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBN2 S2 S1_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBX1 S2_N S2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XBX2 S2 S2_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCP1 S3 S3_N PC270 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XCP2 S3_N S3 PC270 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XCN1 S3_N S2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCN2 S3 S2_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCX1 S3_N S3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCX2 S3 S3_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDP1 Q Q_N PC VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XDP2 Q_N Q PC VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XDN1 Q_N S3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDN2 Q S3_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDX1 Q_N Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XDX2 Q Q_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends rc_dff_4p
