@@ -81,8 +81,12 @@ def margin(entries):
         return "-"
     values = []
     for entry in shares:
-        flops = entry.get("flops", entry)
-        values += [flops["lowest_one"]["share"] - flop.HIGH, flop.LOW - flops["highest_zero"]["share"]]
+        levels = [entry.get("flops", entry), entry]
+        for found in levels:
+            if found.get("lowest_one"):
+                values.append(found["lowest_one"]["share"] - flop.HIGH)
+            if found.get("highest_zero"):
+                values.append(flop.LOW - found["highest_zero"]["share"])
     return f"{min(values):.3f}"
 
 
