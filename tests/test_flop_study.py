@@ -26,7 +26,7 @@ FRACTIONS   = (0.0, 0.1, 0.3, 0.4, 0.6, 0.8, 1.0)
 QUIET_FROM  = 0.4
 BUSY        = 1e-3
 
-# Phase levels at the park moment, by hand from the trapezoids
+# Phase levels at the park moment, read off the trapezoids
 PARK_VOLTS  = {"VDD": VDD, "PC": 0.25 * VDD, "PC90": 0.0, "PCB": 0.75 * VDD, "PC270": VDD}
 
 

@@ -9,7 +9,8 @@ import re
 
 from librampcell.characterise.measure import MeasureError, integral, read_wrdata
 from librampcell.clocks import PHASES, Clocks, Park, pwl
-from studies.gates.gates import StudyError, pattern, resize, size, simulate
+from studies.gates.gates import (ABSTOL, HIGH, LOW, METHOD, POINTS, RELTOL, TRTOL, VNTOL, Corner, StudyError,
+                                 pattern, resize, simulate, size)
 
 HERE = pathlib.Path(__file__).resolve().parent
 CELLS = HERE / "cells"
@@ -20,27 +21,9 @@ GATES = HERE.parent / "gates" / "cells"
 # Corners and solver
 # ----------------------------------------------------------------------
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    section: str
-    vdd: float
-    temp: float
-
-
 CORNERS = {"tt": Corner("mos_tt", 1.20, 25),
            "ss": Corner("mos_ss", 1.08, 125),
            "ff": Corner("mos_ff", 1.32, -40)}
-
-HIGH   = 0.9
-LOW    = 0.1
-
-# Solver options of every deck, written into it
-METHOD = "gear"
-TRTOL  = 1
-RELTOL = 1e-3
-ABSTOL = 1e-12
-VNTOL  = 1e-6
-POINTS = 2000     # the maximum step is the period over POINTS
 
 SEED   = 1
 BITS   = 24

@@ -109,8 +109,11 @@ def park_cases():
 
 
 def scheme_cases():
-    return [(key("scheme", "clock_scheme", corner, mhz, "nominal"), None, flop.Condition(corner, mhz))
-            for corner in ("tt", "ss") for mhz in MHZ]
+    cases = [(key("scheme", "clock_scheme", corner, mhz, "nominal"), None, flop.Condition(corner, mhz))
+             for corner in ("tt", "ss") for mhz in MHZ]
+    # The failing case again behind the unclamped shift
+    cases.append((key("scheme", "rc_dff_4p", "ss", 100.0, "nominal"), "rc_dff_4p", flop.Condition("ss", 100.0)))
+    return cases
 
 
 # Runs repeated with the maximum step cut by five, one set for each table
@@ -174,6 +177,8 @@ def _one(root, case):
     try:
         if chain is None:
             result = scheme.run(folder, condition)
+        elif isinstance(chain, str):
+            result = scheme.run(folder, condition, cell=chain)
         else:
             result = flop.run(folder, chain, condition)
     except StudyError as error:

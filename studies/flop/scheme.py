@@ -13,9 +13,9 @@ from studies.gates.gates import StudyError, simulate
 LOAD = 2e-15
 
 
-def chains():
-    """The rc_dff_1 shift, and the gate chains that its last output feeds."""
-    shift = flop.shift("clock_scheme", "rc_dff_1")
+def chains(cell="rc_dff_1"):
+    """A flip-flop shift, and the gate chains that its last output feeds."""
+    shift = flop.shift("clock_scheme", cell)
     last = f"q_{shift.flops[-1].name}"
     zeros = [0] * shift.cycles()
     gate = gates.Circuit("gate_chains", {last: zeros, f"{last}_n": zeros}, [])
@@ -32,30 +32,10 @@ def chains():
 
 
 def gate_lines(gate, written):
-    """Subcircuits not yet written and instances of the gate chains, each cell through its own ammeters."""
+    """Subcircuits not yet written, and the gate chains' instances and loads."""
     texts, names = gates.subcircuits(gate)
     lines = [text.strip() + "\n" for name, text in texts.items() if name not in written]
-    lines.append("* gate chains")
-    for instance in gate.instances:
-        subckt = names[instance.name]
-        label = instance.name.lower()
-        nodes = []
-        for port in gates.ports(texts[subckt], subckt):
-            upper = port.upper()
-            if upper in ("PC", "PCB", "VDD"):
-                nodes.append(f"{upper.lower()}_{label}")
-            elif upper == "VSS":
-                nodes.append("0")
-            elif upper in instance.pins:
-                nodes.append(instance.pins[upper])
-            else:
-                raise StudyError(f"{gate.name}: {instance.name} leaves port {port} of {subckt} open")
-        for supply in ("PC", "PCB", "VDD"):
-            lines.append(f"V{supply.lower()}_{label:<8} {supply.lower():<6} {supply.lower()}_{label:<8} 0")
-        lines.append(f"X{instance.name:<9} {' '.join(nodes)} {subckt}")
-    for node, farads in gate.loads.items():
-        lines.append(f"C{node:<9} {node:<10} 0 {farads:g}")
-    return lines
+    return lines + ["* gate chains"] + gates.instance_lines(gate, texts, names)
 
 
 def deck(shift, gate, condition):
@@ -127,8 +107,8 @@ def judge(path, shift, gate, condition):
     return Outcome(result, bits, wrong, nodes, lowest, highest)
 
 
-def run(folder, condition, keep=False):
-    shift, gate = chains()
+def run(folder, condition, keep=False, cell="rc_dff_1"):
+    shift, gate = chains(cell)
     path = simulate(folder, deck(shift, gate, condition), timeout=6 * 3600)
     try:
         return judge(path, shift, gate, condition)

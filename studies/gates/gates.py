@@ -226,6 +226,31 @@ def subcircuits(circuit):
     return texts, names
 
 
+def instance_lines(circuit, texts, names):
+    """Each cell's instance behind its own PC, PCB and VDD ammeters, then the loads."""
+    lines = []
+    for instance in circuit.instances:
+        subckt = names[instance.name]
+        label = instance.name.lower()
+        nodes = []
+        for port in ports(texts[subckt], subckt):
+            upper = port.upper()
+            if upper in ("PC", "PCB", "VDD"):
+                nodes.append(f"{upper.lower()}_{label}")
+            elif upper == "VSS":
+                nodes.append("0")
+            elif upper in instance.pins:
+                nodes.append(instance.pins[upper])
+            else:
+                raise StudyError(f"{circuit.name}: {instance.name} leaves port {port} of {subckt} open")
+        for supply in ("PC", "PCB", "VDD"):
+            lines.append(f"V{supply.lower()}_{label:<8} {supply.lower():<6} {supply.lower()}_{label:<8} 0")
+        lines.append(f"X{instance.name:<9} {' '.join(nodes)} {subckt}")
+    lines.append("\n* loads")
+    lines += [f"C{node:<9} {node:<10} 0 {farads:g}" for node, farads in circuit.loads.items()]
+    return lines
+
+
 def deck(circuit, corner, mhz, points=POINTS, models=None):
     if corner not in CORNERS:
         raise StudyError(f"no corner {corner}")
@@ -248,30 +273,8 @@ def deck(circuit, corner, mhz, points=POINTS, models=None):
         lines.append(base0(f"V{node}", node, bits, period, settings.vdd))
 
     lines.append("\n* cells, each supplied through its own ammeters")
-    saved = ["v(pc)", "v(pcb)"]
-    for instance in circuit.instances:
-        subckt = names[instance.name]
-        order = ports(texts[subckt], subckt)
-        label = instance.name.lower()
-        nodes = []
-        for port in order:
-            upper = port.upper()
-            if upper in ("PC", "PCB", "VDD"):
-                nodes.append(f"{upper.lower()}_{label}")
-            elif upper == "VSS":
-                nodes.append("0")
-            elif upper in instance.pins:
-                nodes.append(instance.pins[upper])
-            else:
-                raise StudyError(f"{circuit.name}: {instance.name} leaves port {port} of {subckt} open")
-        for supply in ("PC", "PCB", "VDD"):
-            lines.append(f"V{supply.lower()}_{label:<8} {supply.lower():<6} {supply.lower()}_{label:<8} 0")
-        lines.append(f"X{instance.name:<9} {' '.join(nodes)} {subckt}")
-        saved += ammeters(instance)
-
-    lines.append("\n* loads")
-    for node, farads in circuit.loads.items():
-        lines.append(f"C{node:<9} {node:<10} 0 {farads:g}")
+    lines += instance_lines(circuit, texts, names)
+    saved = ["v(pc)", "v(pcb)"] + [current for instance in circuit.instances for current in ammeters(instance)]
 
     saved += [f"v({node})" for node in circuit.checks() + list(circuit.sources)]
     stop = cycles * period
