@@ -83,6 +83,23 @@ def conditions_cases(corners=CORNERS, frequencies=MHZ, labels=None):
     return cases
 
 
+# Wider skews at the ends of the frequency range, to find how far the tolerance reaches
+EDGE_SKEWS = (-0.10, 0.10)
+EDGE_MHZ = (0.032, 100.0)
+
+
+def skew_edge_cases():
+    chain = flop.mixed("mixed")
+    cases = []
+    for phase in ("PC90", "PCB", "PC270"):
+        for skew in EDGE_SKEWS:
+            for corner in ("tt", "ss"):
+                for mhz in EDGE_MHZ:
+                    cases.append((key("conditions", "mixed", corner, mhz, f"{phase} {skew * 100:+g}%"), chain,
+                                  flop.Condition(corner, mhz, skews=((phase, skew),))))
+    return cases
+
+
 def two_phase_cases():
     """The cited and two-phase forms under PCB skew, ramps, widths and wiring."""
     cases = []
@@ -119,12 +136,14 @@ def scheme_cases():
 # Runs repeated with the maximum step cut by five, one set for each table
 FINE = [("forms", name, corner, 0.1, "nominal") for name in FORMS for corner in ("tt", "ss")]
 FINE += [("conditions", "mixed", "ss", 0.1, label) for label in ("PC90 -5%", "PCB -5%", "PC270 -5%", "ramp 30%")]
-FINE += [("park", "rc_dff_1", "tt", 0.032, "park 0"), ("scheme", "clock_scheme", "ss", 0.1, "nominal")]
+FINE += [("conditions", "rc_dff_2p_clamp", "tt", 1.0, "PCB +2%"), ("conditions", "rc_dff_2p_clamp", "ss", 1.0, "PCB +2%")]
+FINE += [("park", "rc_dff_1", "tt", 0.032, "park 0"), ("park", "rc_dff_1", "ss", 0.032, "park 0.75")]
+FINE += [("scheme", "clock_scheme", "ss", 0.1, "nominal")]
 
 
 def fine_cases():
     found = {}
-    for sweep in ("forms", "conditions", "park", "scheme"):
+    for sweep in ("forms", "conditions", "two_phase", "park", "scheme"):
         for name, chain, condition in SWEEPS[sweep]():
             found[name] = (chain, condition)
     cases = []
@@ -144,6 +163,7 @@ SWEEPS = {
     "forms": forms_cases,
     "conditions": conditions_cases,
     "two_phase": two_phase_cases,
+    "skew_edge": skew_edge_cases,
 }
 
 

@@ -35,7 +35,7 @@ def load(sweep):
         try:
             entry = json.loads(line)
             found[entry["case"]] = entry
-        except (ValueError, KeyError):
+        except (ValueError, KeyError, TypeError):
             raise StudyError(f"{path}:{number}: not a record") from None
     return found
 
@@ -53,10 +53,10 @@ def wrong_text(found):
 
 
 def rst(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
     for row in rows:
         if len(row) != len(header):
             raise StudyError(f"a row of {len(row)} cells under a heading of {len(header)}")
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
@@ -161,6 +161,19 @@ def skews_table():
     return rst(header, rows)
 
 
+def skew_edge_table():
+    records = load("skew_edge")
+    points = [(corner, mhz) for corner in ("tt", "ss") for mhz in run.EDGE_MHZ]
+    header = ["phase", "skew"] + [f"{corner} {mhz_text(mhz)}" for corner, mhz in points] + ["margin"]
+    rows = []
+    for phase in ("PC90", "PCB", "PC270"):
+        for skew in run.EDGE_SKEWS:
+            label = f"{phase} {skew * 100:+g}%"
+            entries = [result(records, run.key("conditions", "mixed", corner, mhz, label)) for corner, mhz in points]
+            rows.append([phase, f"{skew * 100:+g}%"] + [wrong_text(entry) for entry in entries] + [margin(entries)])
+    return rst(header, rows)
+
+
 def two_phase_table():
     records = load("two_phase")
     header = ["form", "variation", "tt", "ss"]
@@ -177,10 +190,14 @@ def kit_leakage():
     path = RESULTS / "kit_leakage.rst"
     if not path.is_file():
         raise StudyError(f"no report {path}")
+    # Only the first section, since the Liberty comparison below it has rows of the same names
+    section = re.search(r"^1 Parked leakage\n-+\n(.*?)(?=^\d+ \S.*\n-+\n|\Z)", path.read_text(), re.M | re.S)
+    if not section:
+        raise StudyError(f"{path}: no section 1 Parked leakage")
     found = {}
     for corner in ("tt", "ss"):
         for kind in ("least", "greatest"):
-            match = re.search(rf"^{corner}\s+{kind}: .*?\s+[\d.]+\s+([\d.]+)\s+[\d.]+\s*$", path.read_text(), re.M)
+            match = re.search(rf"^{corner}\s+{kind}: .*?\s+[\d.]+\s+([\d.]+)\s+[\d.]+\s*$", section.group(1), re.M)
             if not match:
                 raise StudyError(f"{path}: no {kind} row at {corner}")
             found[corner, kind] = float(match.group(1))
@@ -224,7 +241,8 @@ def fine_table():
     rows = []
     for parts in run.FINE:
         name = run.key(*parts)
-        sweep = parts[0]
+        # The two-phase forms' conditions have a record of their own
+        sweep = "two_phase" if parts[0] == "conditions" and parts[1] in run.TWO_PHASE else parts[0]
         coarse = result(load(sweep), name)
         rows.append([" ".join(str(part) for part in parts[1:]), wrong_text(coarse),
                      wrong_text(result(records, f"fine/{name}"))])
@@ -254,6 +272,7 @@ TABLES = {
     "ranges":     (ranges_table, "results/conditions.jsonl"),
     "skews":      (skews_table, "results/conditions.jsonl"),
     "two_phase":  (two_phase_table, "results/two_phase.jsonl"),
+    "skew_edge":  (skew_edge_table, "results/skew_edge.jsonl"),
     "park":       (park_table, "results/park.jsonl and results/kit_leakage.rst"),
     "fine":       (fine_table, "results/fine.jsonl and the records that it repeats"),
     "scheme":     (scheme_table, "results/scheme.jsonl"),
