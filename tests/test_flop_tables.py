@@ -232,6 +232,31 @@ def test_kit_report_missing_a_row_ahead_of_the_liberty_comparison(results):
         tables.kit_leakage()
 
 
+def test_conditions_row_names_every_wrong_flop_with_its_cell(results):
+    found = conditions(wrong=[("ss", 100.0, "ramp 10%"), ("ss", 0.032, "ramp 10%")])
+    found[run.key("conditions", "mixed", "ss", 0.032, "ramp 10%")]["wrong_flops"] = {"f3": 1}
+    write(results, "conditions", found)
+    rows = {(row[0], row[1]): row for row in body(tables.conditions_table())}
+    assert rows["ramp 10%", "ss"][-1] == "f2 (rc_dfs_1), f3 (rc_dfe_1)"
+    assert rows["ramp 10%", "tt"][-1] == "-"
+
+
+def test_mend_rows_are_the_first_size_wrong_cases(results):
+    first = conditions(wrong=[("ss", 100.0, "ramp 10%")], failed=[("tt", 1.0, "PCB +5%")])
+    write(results, "conditions_dfe_0p6", first)
+    write(results, "conditions", conditions(wrong=[("tt", 10.0, "nominal")]))
+    rows = body(tables.mend_table())
+    assert [row[:4] for row in rows] == [["PCB +5%", "tt", "1 MHz", "failed"], ["ramp 10%", "ss", "100 MHz", "1/82"]]
+    assert [row[5] for row in rows] == ["0/82", "0/82"]
+
+
+def test_mend_without_a_wrong_case_fails(results):
+    write(results, "conditions_dfe_0p6", conditions())
+    write(results, "conditions", conditions())
+    with pytest.raises(StudyError, match="no wrong case"):
+        tables.mend_table()
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_wider_skew_rows_show_the_wrong_point_and_least_margin(results, order):
     found = {}

@@ -227,10 +227,14 @@ def main(argv=None):
     parser.add_argument("sweep", choices=sorted(SWEEPS))
     parser.add_argument("-j", type=int, default=2)
     parser.add_argument("--root", default="build/studies/flop")
+    parser.add_argument("--part", default="1/1", help="K/N: every Nth case from the Kth, for runs side by side")
     arguments = parser.parse_args(argv)
     RESULTS.mkdir(exist_ok=True)
-    run_all(SWEEPS[arguments.sweep](), RESULTS / f"{arguments.sweep}.jsonl", pathlib.Path(arguments.root),
-            arguments.j)
+    part, _, parts = arguments.part.partition("/")
+    if not (part.isdigit() and parts.isdigit() and 1 <= int(part) <= int(parts)):
+        raise StudyError(f"--part {arguments.part} is not K/N with 1 <= K <= N")
+    cases = SWEEPS[arguments.sweep]()[int(part) - 1::int(parts)]
+    run_all(cases, RESULTS / f"{arguments.sweep}.jsonl", pathlib.Path(arguments.root), arguments.j)
 
 
 if __name__ == "__main__":

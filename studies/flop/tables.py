@@ -110,14 +110,33 @@ def forms_table():
 
 def conditions_table():
     records = load("conditions")
-    header = ["variation", "corner"] + [mhz_text(mhz) for mhz in run.MHZ] + ["margin", "first wrong"]
+    header = ["variation", "corner"] + [mhz_text(mhz) for mhz in run.MHZ] + ["margin", "wrong flip-flops"]
+    cells = {item.name: item.cell for item in flop.mixed("mixed").flops}
     rows = []
     for label, _ in run.variations():
         for corner in run.CORNERS:
             entries = [result(records, run.key("conditions", "mixed", corner, mhz, label)) for mhz in run.MHZ]
-            first = sorted({name for entry in entries if "error" not in entry for name in entry["wrong_flops"]})
+            wrong = sorted({name for entry in entries if "error" not in entry for name in entry["wrong_flops"]})
             rows.append([label, corner] + [wrong_text(entry) for entry in entries]
-                        + [margin(entries), first[0] if first else "-"])
+                        + [margin(entries), ", ".join(f"{name} ({cells[name]})" for name in wrong) or "-"])
+    return rst(header, rows)
+
+
+def mend_table():
+    """Every case that the first size of rc_dfe_1 got wrong, against the same case at its present size."""
+    first, present = load("conditions_dfe_0p6"), load("conditions")
+    header = ["variation", "corner", "frequency", "wrong at 0.6 um", "lowest 1", "wrong at 0.8 um", "lowest 1"]
+    rows = []
+    for case, entry in first.items():
+        found = entry["result"]
+        if "error" not in found and not found["wrong"]:
+            continue
+        _, _, corner, mhz, label = case.split("/")
+        now = result(present, case)
+        rows.append([label, corner, mhz_text(float(mhz)), wrong_text(found), worst(found, "lowest_one"),
+                     wrong_text(now), worst(now, "lowest_one")])
+    if not rows:
+        raise StudyError("the first size of rc_dfe_1 has no wrong case to show")
     return rst(header, rows)
 
 
@@ -270,6 +289,7 @@ TABLES = {
     "forms":      (forms_table, "results/forms.jsonl"),
     "conditions": (conditions_table, "results/conditions.jsonl"),
     "ranges":     (ranges_table, "results/conditions.jsonl"),
+    "mend":       (mend_table, "results/conditions_dfe_0p6.jsonl and results/conditions.jsonl"),
     "skews":      (skews_table, "results/conditions.jsonl"),
     "two_phase":  (two_phase_table, "results/two_phase.jsonl"),
     "skew_edge":  (skew_edge_table, "results/skew_edge.jsonl"),
