@@ -333,6 +333,104 @@ from ``python -m studies.gates.run``, as that report gives it.
        and the flip-flop study must show a last-stage clamp or keeper.
      - The parked table of Clocked gates on the schematic (section 7), with
        the PC and PCB currents of a parked rc_tginv0_1 with A at 0.42 V and
-       0.48 V. Not built yet: the flip-flop study's park runs with
-       transmission-gate loads and the standby bench (pending
-       ``rampcell:spec:standby_rc_dff_1`` and the other standby rows).
+       0.48 V, and the park runs of the flip-flop study with
+       transmission-gate loads (row 5.4). Not built yet: the standby bench
+       (pending ``rampcell:spec:standby_rc_dff_1`` and the other standby
+       rows).
+
+5. Four-phase flip-flop on the schematic
+========================================
+
+The flip-flop study (studies/flop/, reported in Four-phase flip-flop on the
+schematic) answers four findings of the fourth and fifth rounds of the
+librampcell design review (its sections 6 and 7) and two of its second round
+(section 4). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 27 7 24 25
+
+   * - No.
+     - Origin
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5.1
+     - librampcell design review, section 6.1
+     - The high output of the last stage follows PC down only until its pMOS
+       cuts off, so Q or Q_N floats while PC is low, and a driven model
+       that expects 0 there fails.
+     - high
+     - rc_dff_1 has two clamps on its last stage, nMOS of 0.15 um from Q and
+       Q_N to VSS gated by PCB, and is modelled with driven outputs,
+       Q = PC & IQ_OUT and Q_N = PC & !IQ_OUT, where PC's rise loads
+       IQ_OUT from the bit that PC90's rise took.
+     - The forms table (Four-phase flip-flop on the schematic, section 4):
+       without clamps Q or Q_N floats at 0.15 to 0.38 VDD while PC is low,
+       and with them at most 0.004 VDD, at tt, ss and ff from 32 kHz to 100
+       MHz. The scratch model run of section 10 of that report, in which
+       the driven model agreed with the schematic in all 31 judged steps
+       at tt and ss. Not built yet: logic:rc_dff_1 on the extracted
+       netlist.
+   * - 5.2
+     - librampcell design review, section 6.2
+     - With ``vectors`` signoff simulates no setup or hold, so a constraint
+       taken against the wrong phase, or at half its value, passes CI.
+     - high
+     - Constraints are taken against the rise of PC90, and the project's own
+       runs check one point of every constraint table: the cell works at the
+       tabulated value and fails 30% short of it.
+     - Not built yet: the constraint runs, described in section 10 of
+       Four-phase flip-flop on the schematic, come with the flip-flops'
+       characterisation (pending ``rampcell:spec:sequence_rc_dff_1`` and the
+       rc_dff_1 rows).
+   * - 5.3
+     - librampcell design review, section 6.4
+     - With trtol = 1 and a maximum step of 1/400 of the period, a clamped
+       four-phase shift at ss, 0.1 MHz and PCB 5% early showed 48 wrong bits
+       that a step of 1/2000 removed.
+     - high
+     - Every deck of the study states its options and uses trtol = 1 and a
+       maximum step of 1/2000 of the period, and one set of runs of each
+       table was repeated with the step cut by five.
+     - The time-step table (Four-phase flip-flop on the schematic, section
+       7), and ``test_deck_step_coarser_than_2000_points_fails`` with the other deck tests
+       in tests/test_flop_study.py.
+   * - 5.4
+     - librampcell design review, section 7.3
+     - A flip-flop output floating near the pMOS threshold turns on the
+       clamp of the rc_tginv0_1 that it drives, from PCB into Y.
+     - high
+     - The last-stage clamps of rc_dff_1 hold Q and Q_N at 0 while PC is
+       low.
+     - The park table (Four-phase flip-flop on the schematic, section 5):
+       with each output loaded by rc_tginv0_1, the loads' PCB current is at
+       most 0.072 nA at ss behind rc_dff_1, against 0.367 nA behind the
+       unclamped rc_dff_4p. Not built yet: the standby bench (pending
+       ``rampcell:spec:standby_rc_dff_1``).
+   * - 5.5
+     - librampcell design review, section 4.3
+     - The deepest legs of the extended flip-flops have two or three devices
+       in series, so at the widths of rc_dff_1 they may not decide in time.
+     - high
+     - The series devices are 0.74 um wide (two deep) and 0.88 um (three
+       deep, rc_sdfr_1), the last-stage pMOS of rc_dfe_1 are 0.8 um, and
+       every extended flip-flop runs in a mixed chain under the same
+       corners, frequencies, skews, ramps, widths and wiring as rc_dff_1.
+     - The conditions table (Four-phase flip-flop on the schematic, section
+       6), with the case that rc_dfe_1 got wrong at its first size. Not
+       built yet: dff_sequence of every flip-flop (pending
+       ``rampcell:spec:sequence_rc_dfr_1`` and the other sequence rows).
+   * - 5.6
+     - librampcell design review, section 4.4
+     - A logic-inverse pair is (0, 0) while PC is low, so a ``legal`` of
+       D ^ D_N never lets signoff apply the real base-0 sequence.
+     - high
+     - The four phases step in an order that ``legal`` and ``precharge``
+       cannot reach, so rc_dff_1 takes ``vectors`` with the real sequence of
+       phases and pairs.
+     - The scratch model run (Four-phase flip-flop on the schematic, section
+       10): a model that shows the bit taken at PC90's rise at once fails
+       logic from step 15, so the vectors reach the capture step. Not built
+       yet: logic of every flip-flop on its extracted netlist.

@@ -83,5 +83,5 @@ The project's folders are listed in the following table.
 | benches/ | SPICE testbenches run by `signoff` |
 | signoff/ | signoff configuration, the locked specification limits and the pending list |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | template, synthesiser report, characterisation report, clocked-gate study and design review |
+| doc/ | template, synthesiser report, characterisation report, clocked-gate and flip-flop studies, and design review |
 | studies/ | scripts of studies whose results the documents quote |
