@@ -177,7 +177,7 @@ high phases on by one.
 Every park kept the state. rc_dff_1 leaks 167 to 174 pW at tt, 0.30 to 0.42
 times sg13g2_dfrbp_1, and 1239 to 1764 pW at ss, 0.40 to 0.78 times. The
 least leakage at both corners is the park at three quarters of the cycle,
-with PC90 and PCB high, and the park just before a PC rise is within 3% of
+with PC90 and PCB high, and the park just before a PC rise is within 4% of
 it.
 
 At ss the leakage splits into about 625 pW from VDD, the same at every park
