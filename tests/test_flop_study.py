@@ -8,7 +8,7 @@ import pytest
 
 from librampcell.characterise.measure import read_wrdata
 from librampcell.clocks import PHASES, Park
-from studies.flop import flop
+from studies.flop import flop, run
 from studies.gates.gates import StudyError
 
 PERIOD      = 1e-6
@@ -555,3 +555,25 @@ def test_sources_of_unequal_length_fail():
     chain = flop.Chain("unequal", {"d": [0, 1], "reset": [0, 1, 0]}, [])
     with pytest.raises(StudyError, match="unequal: sources of unequal length"):
         chain.cycles()
+
+
+# ----------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("part", ["0/3", "4/3", "1", "a/3", "1/0"])
+def test_part_out_of_range_fails(tmp_path, monkeypatch, part):
+    monkeypatch.setattr(run, "RESULTS", tmp_path / "results")
+    with pytest.raises(StudyError, match="is not K/N"):
+        run.main(["scheme", "--part", part])
+    assert not (tmp_path / "results").exists()
+
+
+def test_parts_share_out_every_case_once(tmp_path, monkeypatch):
+    taken = []
+    monkeypatch.setattr(run, "RESULTS", tmp_path)
+    monkeypatch.setattr(run, "run_all", lambda cases, path, root, workers: taken.extend(case[0] for case in cases))
+    for part in ("1/3", "2/3", "3/3"):
+        run.main(["scheme", "--part", part])
+    assert sorted(taken) == sorted(case[0] for case in run.scheme_cases())
+    assert len(set(taken)) == len(taken)

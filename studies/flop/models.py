@@ -8,7 +8,7 @@ import pathlib
 import sys
 import tomllib
 
-from librampcell.characterise.measure import MeasureError, read_wrdata
+from librampcell.characterise.measure import MeasureError, integral, read_wrdata
 from studies.flop.flop import models
 from studies.gates.gates import StudyError, simulate
 
@@ -191,9 +191,7 @@ def crossings(times, values, level, rising):
 
 def charge(times, amperes):
     """What a source delivered, less its standing current."""
-    last = amperes[-1]
-    return sum((later - earlier) * ((amperes[index] + amperes[index + 1]) / 2 - last)
-               for index, (earlier, later) in enumerate(zip(times, times[1:])))
+    return integral(times, amperes, times[0], times[-1]) - amperes[-1] * (times[-1] - times[0])
 
 
 def run_trial(folder, corner, path, at, step_ns, slew_ns, load_pf):

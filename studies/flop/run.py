@@ -229,10 +229,10 @@ def main(argv=None):
     parser.add_argument("--root", default="build/studies/flop")
     parser.add_argument("--part", default="1/1", help="K/N: every Nth case from the Kth, for runs side by side")
     arguments = parser.parse_args(argv)
-    RESULTS.mkdir(exist_ok=True)
     part, _, parts = arguments.part.partition("/")
     if not (part.isdigit() and parts.isdigit() and 1 <= int(part) <= int(parts)):
         raise StudyError(f"--part {arguments.part} is not K/N with 1 <= K <= N")
+    RESULTS.mkdir(exist_ok=True)
     cases = SWEEPS[arguments.sweep]()[int(part) - 1::int(parts)]
     run_all(cases, RESULTS / f"{arguments.sweep}.jsonl", pathlib.Path(arguments.root), arguments.j)
 
