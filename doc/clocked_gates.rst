@@ -333,6 +333,8 @@ domino gates keep the sizes of the architecture (0.15 um precharge devices,
 Energies depend on the bit pattern, and each is the mean over the cycles of
 one pattern. The library's drawn rc_tginv0_1 (no clamp) and rc_tgo21ai_1
 (clamp network of 0.3 by 0.3 um returned to VSS) in cells/ are still the
-earlier forms, and rc_tginv1_1, rc_ninv_1 and rc_pinv_1 are not drawn. Their
+earlier forms. The drawn rc_tginv0_1 fails in a chain at tt and ss, because
+its floating 0 is the chain's 0, and it must not drive rc_tgo21ai_1.
+rc_tginv1_1, rc_ninv_1 and rc_pinv_1 are not drawn. Their
 layouts are to be drawn from these schematics, and the benches are to repeat
 the compositions on the extracted netlists.

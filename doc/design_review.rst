@@ -172,9 +172,8 @@ signoff/rampcell.toml``. The same bench drives a 1 on a second rc_tginv0_1,
 whose lowest level on the flat top of PC is 0.995 VDD or more at both corners
 and frequencies (rows ``tg_single_high_10mhz`` and ``_100mhz``), and it counts
 a cycle wrong when either output leaves its half of the swing, so an output
-stuck at 0 is wrong in every cycle. The floating 0 is not driven, so the row
-``tg_driven_low`` does not apply to it, but the tg_trapezoid bench must tell
-driven levels from floating ones.
+stuck at 0 is wrong in every cycle. In a chain the floating 0 is the chain's
+0, and at these levels it fails ``tg_driven_low`` (0.1 VDD at most).
 
 3. Router and clamped gates
 ===========================
